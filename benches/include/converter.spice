@@ -1,0 +1,36 @@
+* Whole-converter bench: core on transistors, sequencer in Icarus
+
+.include $ROOT/circuits/roustat_core.spice
+
+* SUPPLY AND REFERENCES
+vsupply vdd 0 {vdd}
+vref0 ref0 0 0.6
+rvref ref0 vref 1k
+iref vdd iref 100n
+rref_shunt vdd iref 100G
+
+* RANDLES CELL
+* The test current flows across the 100 MOhm path into the double layer node.
+rcell we dl 10k
+cdl dl ref0 100p
+rct dl ref0 100M
+itest ref0 dl pwl(0 {iin1} {tswap} {iin1} {tswap + 1u} {iin2})
+
+* CORE
+xcore vdd 0 vref we vref iref phi1 rst src snk comp vout roustat_core
+
+* CLOCK AND CONTROL
+* RST_N is low at the operating point, so WE sits at VREF with no charge on the
+* double layer, and is released after two clock periods.
+vclk clk 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
+vrstn rstn 0 pwl(0 0 22u 0 22.005u {vdd})
+vosr osr 0 0
+
+* SEQUENCER
+.model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/roustat_seq.vvp"]
+.model to_logic adc_bridge in_low={0.4 * vdd} in_high={0.6 * vdd}
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
+a_in [clk rstn osr comp] [d_clk d_rstn d_osr d_comp] to_logic
+a_seq [d_clk d_rstn d_osr d_comp] [d_phi1 d_rst d_src d_snk d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_bit] seq_model
+a_out [d_phi1 d_rst d_src d_snk] [phi1 rst src snk] to_analog
+a_code [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid] [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid] to_analog
