@@ -11,7 +11,7 @@ rref_shunt vdd iref 100G
 * RANDLES CELL
 rcell we dl 10k
 cdl dl ref0 100p
-rct dl ref0 100M
+rct dl ref0 100Meg
 itest ref0 dl dc 0 ac 1
 
 * CORE, RESET OPEN, COMPARATOR IDLE
@@ -30,16 +30,24 @@ set num_threads=1
 let high = @vsupply[dc]
 set high = "$&high"
 
-* source half on WE
-noise v(vout) itest dec 20 0.1 100
-let value = inoise_total * 1e12
-echo "noise_rms_pa = $&value"
+* A railed output stage would print the noise of another circuit
+op
+let offset_mv = (v(vout) - v(ref0)) * 1e3
+echo "vout_offset_mv = $&offset_mv"
+if abs(offset_mv) > 50
+  echo "noise: VOUT lies $&offset_mv mV from VREF, operating point refused"
+else
+  * source half on WE
+  noise v(vout) itest dec 20 0.1 100
+  let value = inoise_total * 1e12
+  echo "noise_rms_pa = $&value"
 
-* sink half on WE
-alter vsrc dc = 0
-alter vsnk dc = $high
-noise v(vout) itest dec 20 0.1 100
-let value = inoise_total * 1e12
-echo "noise_rms_pa = $&value"
+  * sink half on WE
+  alter vsrc dc = 0
+  alter vsnk dc = $high
+  noise v(vout) itest dec 20 0.1 100
+  let value = inoise_total * 1e12
+  echo "noise_rms_pa = $&value"
+end
 .endc
 .end

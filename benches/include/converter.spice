@@ -13,7 +13,7 @@ rref_shunt vdd iref 100G
 * The test current flows across the 100 MOhm path into the double layer node.
 rcell we dl 10k
 cdl dl ref0 100p
-rct dl ref0 100M
+rct dl ref0 100Meg
 itest ref0 dl pwl(0 {iin1} {tswap} {iin1} {tswap + 1u} {iin2})
 
 * CORE
@@ -34,3 +34,20 @@ a_in [clk rstn osr comp] [d_clk d_rstn d_osr d_comp] to_logic
 a_seq [d_clk d_rstn d_osr d_comp] [d_phi1 d_rst d_src d_snk d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_bit] seq_model
 a_out [d_phi1 d_rst d_src d_snk] [phi1 rst src snk] to_analog
 a_code [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid] [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid] to_analog
+
+* RUN
+.options method=gear
+.csparam tstop={tstop}
+.csparam supply_level={vdd}
+.control
+set num_threads=1
+save v(clk) v(rst) v(src) v(snk) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(vout) v(we) i(vsupply)
+tran 0.2u $&tstop
+meas tran supply_a avg i(vsupply) from=45u to=$&tstop
+let power = -supply_a * 1e6 * $&supply_level
+echo "power_uw = $&power"
+linearize v(clk) v(rst) v(src) v(snk) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(vout) v(we)
+set wr_singlescale
+set wr_vecnames
+wrdata conv.dat v(clk) v(rst) v(src) v(snk) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(vout) v(we)
+.endc

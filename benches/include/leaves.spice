@@ -12,7 +12,7 @@ rref_shunt vdd iref 100G
 * RANDLES CELL
 rcell we dl 10k
 cdl dl ref0 100p
-rct dl ref0 100M
+rct dl ref0 100Meg
 
 * BLOCKS
 xbias vdd 0 iref ib_ota ib_dac bias

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before design work by three independent readings, each given only the
+specification and the plan. One worked normal conversions through it, one its limits, errors and
+mode changes, and one its budgets. The table keeps every finding with the case that showed it, the
+fix taken into the plan and the test or run that covers it. The last column says plainly where the
+cover does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - IREF enters a diode at 0.4 V to 0.6 V. A 1 GOhm source impedance returned to VDD adds
+       1.0 nA to 1.6 nA, which is 1% to 1.6% on both DAC halves against 0.14% of gain margin.
+     - major
+     - Benches give IREF 100 GOhm in parallel. The gain budget carries that line and the
+       datasheet states the reference's required output impedance.
+     - The dac_block bench at ff_hot with the shunt at 1 GOhm and at 100 GOhm, recorded in the
+       datasheet's reference section. Every whole-circuit bench uses 100 GOhm.
+   * - R2
+     - With decisions at rising edges and DAC updates at falling edges, a 256-cycle window held
+       255.5 DAC periods, a shift of up to 0.25 count that the model would share.
+     - major
+     - RST, SRC and SNK change only at falling edges. The first decision is taken in the reset
+       period and steers the DAC from the reset's release, so N DAC periods fill the window.
+     - The code extraction refuses any frame that does not hold exactly N DAC periods, and
+       checks its count against the sequencer's own code. The sequencer's self-checking bench
+       with its falling-edge assertions is not built yet and is listed as open.
+   * - R3
+     - The double layer discharges with tau = Cdl (1 + gm R) / gm, 3.5 us at gm = 40 uS, so a
+       quarter of each step is still on it at the strobe.
+     - major
+     - gm of at least 60 uS at every corner, the lag in the headroom budget, and the second
+       crossover condition gm R Cint / (Cint + C_VOUT) below 1.
+     - The integrator_block bench measures tau at every corner. The model's use of it is not
+       built yet.
+   * - R4
+     - VOUT reaches WE only through Cint, so at DC the OTA is open loop and a phase-margin bench
+       would print the margin of a railed output stage.
+     - major
+     - pm uses a DC-only path across Cint and fails unless VOUT lies within 50 mV of VREF.
+     - The pm bench at every corner.
+   * - R5
+     - A whole-circuit bench starting with the reset open rails the integrator, because the
+       double layer starts at the wrong potential. RST_N in mid-conversion or a stopped clock
+       does the same within about 50 us.
+     - blocker
+     - RST_N closes the T-switch and parks the DAC at once, with no clock edge. Every
+       whole-circuit bench starts with RST_N low at its operating point.
+     - The Icarus reset test checks RST = 1 and SRC = SNK = 0 while RST_N is low, from power-up
+       and in mid-frame. The whole-circuit run with RST_N in mid-conversion is not run yet.
+   * - R6
+     - At +10 nA with the sink half 0.8% low and -5 mV of OTA offset, VOUT reaches its floor in
+       about 150 cycles while the code reads 1023, and nothing shows it.
+     - major
+     - The model clamps VOUT to the OTA's output range and the sweep spans +-10.5 nA.
+     - The code extraction refuses a frame in which VOUT leaves 0.30 V to 1.27 V. The overload
+       run at tt and the model's sweep are not built yet.
+   * - R7
+     - The excursion below VREF at ss, 0 C, 1.62 V with cap low is about 220 mV, not 190 mV, and
+       no locked corner combines the low supply with cap low.
+     - minor
+     - The budget reads about 220 mV.
+     - The crossing run of conv9 at ss, 0 C, 1.62 V with cap low is not run yet.
+   * - R8
+     - Sizing the halves to the offset share allows 0.75% per half, which gives 1.6% FS of gain
+       error at 3 sigma.
+     - major
+     - The halves are sized to the gain share, 0.24% per half against the reference, with
+       long-channel stacks.
+     - The gain_mismatch and offset_mismatch rows, 30 samples at each corner.
+   * - R9
+     - A net charge q per DAC transition adds about 2 N min(x, 1 - x) q to a code, which at
+       2 fC is 9 LSB of INL on the 1024-cycle code.
+     - major
+     - The net charge per transition is budgeted at 0.2 fC, with an INL budget.
+     - The dac_block bench measures the net charge per transition at every corner. The model
+       and the inl row are not built yet.
+   * - R10
+     - Under d_cosim the sequencer draws no supply current, so about 2 uW of the budget never
+       reaches the power figure.
+     - minor
+     - The power figure includes the sequencer from a transistor-level run of its synthesized
+       netlist inside the same bench.
+     - The power row stays open until the flow exists.
