@@ -2,6 +2,9 @@ Roustat zero-input error from DAC imbalance and leakage into WE
 .param rst_level=0
 .include $ROOT/benches/include/leaves.spice
 
+* The default gmin alone would pass about 0.6 pA into WE and hide the leakage.
+.options gmin=1e-15
+
 * DC-only path across Cint, open at every frequency of interest
 lhold vout we_hold 1e18
 vhold_meter we_hold we 0
