@@ -2,20 +2,38 @@ Integrator loop gain, broken at the OTA inverting input
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-ibias ib vss 0.5u
 
-* REFERENCE AND CELL
+* REFERENCES AND CELL
 vref_source vref_ideal 0 0.6
 rref vref_ideal vref 1k
+iref vdd iref 100n
+rref_shunt vdd iref 100G
 vcell cell 0 0.6
 rseries we dl 10k
 cdl dl cell 100p
 rleak dl cell 100meg
 
-* LOOP
-xota vdd vss vref inn vout ib ota
-xcint we vout vref vss vdd vdd vss cint
-ccomparator vout 0 20f
+* LOOP WITH ITS REAL LOADS
+* The DAC is parked on DUMP and the comparator idles with its clock low, so WE and
+* VOUT carry the capacitance that they carry during a conversion.
+xbias vdd vss iref ib_ota ib_dac bias
+xota vdd vss vref inn vout ib_ota ota
+xcint we vout vref rst_drv rstb_drv vdd vss cint
+xdac vdd vss ib_dac we vref src_drv snk_drv dac
+xcomp vdd vss vout vref phi1_drv q comparator
+
+* CONTROL THROUGH KIT CELLS
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+xbuf_rst vss vss vss vdd vdd rst_drv sky130_fd_sc_hd__buf_2
+xinv_rst vss vss vss vdd vdd rstb_drv sky130_fd_sc_hd__inv_2
+xbuf_src vss vss vss vdd vdd src_drv sky130_fd_sc_hd__buf_2
+xbuf_snk vss vss vss vdd vdd snk_drv sky130_fd_sc_hd__buf_2
+xbuf_phi1 vss vss vss vdd vdd phi1_drv sky130_fd_sc_hd__buf_2
+xbuf_q q vss vss vdd vdd comp sky130_fd_sc_hd__buf_2
+
+* WIRE ESTIMATES
+cw_vout vout vss 10f
+cw_we we vss 10f
 
 * LOOP BREAK
 * Voltage injection alone reads high above a few MHz, where the input pair's gate capacitance

@@ -36,7 +36,9 @@ a_out [d_phi1 d_rst d_src d_snk] [phi1 rst src snk] to_analog
 a_code [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid] [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid] to_analog
 
 * RUN
-.options method=gear
+* Gear integration, because trapezoidal rings on the DAC's large gate capacitances.
+* reltol 1e-3 halves the timepoints of a frame; the tt code was the same at 1e-4.
+.options method=gear reltol=1e-3
 .csparam tstop={tstop}
 .csparam supply_level={vdd}
 .control
