@@ -32,7 +32,13 @@ vosr osr 0 0
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
 a_in [clk rstn osr comp] [d_clk d_rstn d_osr d_comp] to_logic
 a_seq [d_clk d_rstn d_osr d_comp] [d_phi1 d_rst d_src d_snk d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_bit] seq_model
-a_out [d_phi1 d_rst d_src d_snk] [phi1 rst src snk] to_analog
+a_out [d_phi1 d_rst d_src d_snk] [phi1 rst_sequencer src snk] to_analog
+
+* OPERATING POINT WITH THE RESET CLOSED
+* d_cosim is not evaluated at the operating point, where its outputs read 0. RST_N low
+* therefore also closes the reset through this kit gate, so that the operating point has
+* WE at VREF and no charge on the double layer.
+xpower_on rst_sequencer rstn 0 0 vdd vdd rst sky130_fd_sc_hd__or2b_1
 a_code [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid] [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid] to_analog
 
 * RUN
