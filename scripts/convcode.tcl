@@ -101,7 +101,8 @@ proc convcode::falling_edges {times values threshold} {
 # FRAMES
 # Each clock period is read a quarter period after its falling edge, where RST,
 # SRC and SNK have settled. A frame is a run of DAC periods between two reset
-# periods, and the reset period after it carries the sequencer's own code.
+# periods, and the reset period after it carries the sequencer's own code. A
+# frame whose reset period has VALID low was cut short by RST_N and is skipped.
 proc convcode::frames {data} {
     variable vout_low
     variable vout_high
@@ -152,8 +153,10 @@ proc convcode::frames {data} {
             incr count
             continue
         }
+        # RST_N in mid-frame closes the reset with no valid code: the frame is aborted
         if {![dict get $state valid]} {
-            error "reset period at [format %.3e [dict get $state time]] s has no valid code"
+            set inside 0
+            continue
         }
         set code 0
         foreach bit {c9 c8 c7 c6 c5 c4 c3 c2 c1 c0} {

@@ -109,6 +109,20 @@ test frames-2 {a trace that ends in the reset period after a frame still counts 
     lmap frame $frames {dict get $frame ones}
 } {12}
 
+test aborted-1 {a frame cut short by RST_N is skipped, the next one counts} {
+    set path [write_trace [file join $scratch aborted.dat] \
+        [trace_text [list [lrange $frame_high 0 6] $frame_high] aborted {0} sequencer {0 12}]]
+    lassign [run_post -trace $path -cycles 16 5] status output
+    list $status [lindex [split $output \n] 0]
+} {0 {code = 12}}
+
+test aborted-2 {a trace whose every frame was cut short has no code} {
+    set path [write_trace [file join $scratch aborted_all.dat] \
+        [trace_text [list $frame_high] aborted {0}]]
+    lassign [run_post -trace $path -cycles 16 5] status output
+    list $status [string match "*holds 0 complete frames, 1 expected*" $output]
+} {1 1}
+
 test truncated-1 {a file cut inside a line is refused} {
     set text [trace_text [list $frame_high $frame_low]]
     set path [write_trace [file join $scratch cut.dat] [string range $text 0 [expr {[string length $text] / 2 + 7}]]]

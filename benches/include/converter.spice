@@ -21,9 +21,10 @@ xcore vdd 0 vref we vref iref phi1 rst src snk comp vout roustat_core
 
 * CLOCK AND CONTROL
 * RST_N is low at the operating point, so WE sits at VREF with no charge on the
-* double layer, and is released after two clock periods.
+* double layer, and is released after two clock periods. A deck may pull it low
+* again from tabort to tresume.
 vclk clk 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
-vrstn rstn 0 pwl(0 0 22u 0 22.005u {vdd})
+vrstn rstn 0 pwl(0 0 22u 0 22.005u {vdd} {tabort} {vdd} {tabort + 5n} 0 {tresume} 0 {tresume + 5n} {vdd})
 vosr osr 0 0
 
 * SEQUENCER

@@ -4,7 +4,7 @@
 proc trace_text {frames args} {
     set options [dict merge {
         vdd 1.8 step 0.5e-6 period 10e-6 sequencer {} swap_dac 0 both_dac 0
-        vout_drift 0.0 we_offset 0.0 valid 1
+        vout_drift 0.0 we_offset 0.0 valid 1 aborted {}
     } $args]
     dict with options {}
 
@@ -22,8 +22,9 @@ proc trace_text {frames args} {
         }
         set code [tcl::mathop::+ {*}$bits]
         if {[llength $sequencer] > $index} {set code [lindex $sequencer $index]}
+        set closing_valid [expr {$index in $aborted ? 0 : $valid}]
         incr index
-        lappend periods [dict create rst 1 src 0 snk 0 valid $valid code $code]
+        lappend periods [dict create rst 1 src 0 snk 0 valid $closing_valid code $code]
     }
     lappend periods [dict create rst 1 src 0 snk 0 valid $valid code $code]
 
