@@ -29,7 +29,9 @@ vosr osr 0 0
 
 * SEQUENCER
 .model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/roustat_seq.vvp"]
-.model to_logic adc_bridge in_low={0.4 * vdd} in_high={0.6 * vdd}
+* One threshold: a band between in_low and in_high gives X, and 1 to X to 0 is two
+* falling edges for the sequencer.
+.model to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd}
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
 a_in [clk rstn osr comp] [d_clk d_rstn d_osr d_comp] to_logic
 a_seq [d_clk d_rstn d_osr d_comp] [d_phi1 d_rst d_src d_snk d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_bit] seq_model
@@ -52,9 +54,11 @@ a_code [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid] [c9 c8 c7 c6 
 set num_threads=1
 save v(clk) v(rst) v(src) v(snk) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(vout) v(we) i(vsupply)
 tran 0.2u $&tstop
+* The sequencer draws nothing under d_cosim, so this is the analog core and its
+* kit cells alone, not the supply power of the whole IP.
 meas tran supply_a avg i(vsupply) from=45u to=$&tstop
 let power = -supply_a * 1e6 * $&supply_level
-echo "power_uw = $&power"
+echo "core_power_uw = $&power"
 linearize v(clk) v(rst) v(src) v(snk) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(vout) v(we)
 set wr_singlescale
 set wr_vecnames
