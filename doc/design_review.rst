@@ -31,8 +31,10 @@ cover does not exist yet.
      - RST, SRC and SNK change only at falling edges. The first decision is taken in the reset
        period and steers the DAC from the reset's release, so N DAC periods fill the window.
      - The code extraction refuses any frame that does not hold exactly N DAC periods, and
-       checks its count against the sequencer's own code. The sequencer's self-checking bench
-       with its falling-edge assertions is not built yet and is listed as open.
+       checks its count against the sequencer's own code. It caught a bench fault of this kind
+       (a clock edge counted twice through a two-threshold bridge), which is mended. The
+       sequencer's self-checking bench with its falling-edge assertions is not built yet and
+       is listed as open.
    * - R3
      - The double layer discharges with tau = Cdl (1 + gm R) / gm, 3.5 us at gm = 40 uS, so a
        quarter of each step is still on it at the strobe.
@@ -55,7 +57,9 @@ cover does not exist yet.
      - RST_N closes the T-switch and parks the DAC at once, with no clock edge. Every
        whole-circuit bench starts with RST_N low at its operating point.
      - The Icarus reset test checks RST = 1 and SRC = SNK = 0 while RST_N is low, from power-up
-       and in mid-frame. The whole-circuit run with RST_N in mid-conversion is not run yet.
+       and in mid-frame. The reset_mid bench pulls RST_N low in mid-conversion and reads the
+       next frame's code, run at tt outside CI (figure in the datasheet). The conversion
+       benches start with the reset closed at their operating point.
    * - R6
      - At +10 nA with the sink half 0.8% low and -5 mV of OTA offset, VOUT reaches its floor in
        about 150 cycles while the code reads 1023, and nothing shows it.
