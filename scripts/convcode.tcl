@@ -106,7 +106,6 @@ proc convcode::falling_edges {times values threshold} {
 proc convcode::frames {data} {
     variable vout_low
     variable vout_high
-    variable vref
     variable we_limit
 
     set times [dict get $data time]
