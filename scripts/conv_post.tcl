@@ -1,5 +1,6 @@
-# Usage: tclsh scripts/conv_post.tcl ?-trace FILE? ?-cycles N? CURRENT_NA ...
-# One current for each frame of the trace, in order.
+# Usage: tclsh scripts/conv_post.tcl ?-trace FILE? ?-cycles N? ?-overload K? CURRENT_NA ...
+# One current for each frame of the trace, in order. Frame K (from 1) may overload:
+# its excursion is printed and its code is not held to the ideal one.
 
 source [file join [file dirname [info script]] convcode.tcl]
 
@@ -10,11 +11,19 @@ proc main {arguments} {
         set trace [file join $::env(SIGNOFF_DIR) conv.dat]
     }
     set currents {}
+    set overloaded {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         switch -- $word {
-            -trace  {set arguments [lassign $arguments trace]}
-            -cycles {set arguments [lassign $arguments cycles]}
+            -trace    {set arguments [lassign $arguments trace]}
+            -cycles   {set arguments [lassign $arguments cycles]}
+            -overload {
+                set arguments [lassign $arguments frame]
+                if {![string is integer -strict $frame] || $frame < 1} {
+                    error "overloaded frame '$frame' is not a frame number"
+                }
+                lappend overloaded $frame
+            }
             default {
                 if {![string is double -strict $word]} {
                     error "current '$word' is not a number"
@@ -27,23 +36,33 @@ proc main {arguments} {
         error "usage: conv_post.tcl ?-trace FILE? ?-cycles N? CURRENT_NA ..."
     }
 
-    set frames [convcode::frames [convcode::read_trace $trace]]
+    set frames [convcode::frames [convcode::read_trace $trace] $overloaded]
     if {[llength $frames] < [llength $currents]} {
         error "trace holds [llength $frames] complete frames, [llength $currents] expected"
     }
 
     set codes {}
+    set number 0
     foreach current $currents frame [lrange $frames 0 [expr {[llength $currents] - 1}]] {
+        incr number
         set code [convcode::code $frame $cycles]
-        set ideal [convcode::ideal $current $cycles]
         lappend codes $code
+        if {$number in $overloaded} {
+            lassign [dict get $frame excursion] low high we_error
+            puts "overload_code = $code"
+            puts "overload_vout_low_v = [format %.4f $low]"
+            puts "overload_vout_high_v = [format %.4f $high]"
+            puts "overload_we_error_mv = [format %.3f [expr {1e3 * $we_error}]]"
+            continue
+        }
+        set ideal [convcode::ideal $current $cycles]
         puts "code = $code"
         puts "ideal_code = $ideal"
         puts "code_error = [format %g [expr {$code - $ideal}]]"
     }
 
     lassign $currents first second
-    if {[llength $currents] == 2 && $first == -$second && $first != 0} {
+    if {[llength $currents] == 2 && $first == -$second && $first != 0 && ![llength $overloaded]} {
         if {$first < 0} {
             set codes [lreverse $codes]
         }

@@ -103,7 +103,7 @@ proc convcode::falling_edges {times values threshold} {
 # SRC and SNK have settled. A frame is a run of DAC periods between two reset
 # periods, and the reset period after it carries the sequencer's own code. A
 # frame whose reset period has VALID low was cut short by RST_N and is skipped.
-proc convcode::frames {data} {
+proc convcode::frames {data {overloaded {}}} {
     variable vout_low
     variable vout_high
     variable we_limit
@@ -167,7 +167,11 @@ proc convcode::frames {data} {
         set inside 0
     }
 
+    # Frames named as overloaded are expected to leave the range and are not refused
+    set number 0
     foreach frame $frames {
+        incr number
+        if {$number in $overloaded} continue
         lassign [dict get $frame excursion] low high we_error
         if {$low < $vout_low || $high > $vout_high} {
             error "integrator ran away in the frame from [format %.3e [dict get $frame start]] s: VOUT spans [format %.3f $low] V to [format %.3f $high] V"

@@ -71,6 +71,34 @@ test reversed-1 {a reversed DAC sign runs the integrator away and is refused} {
     list $status [string match "*integrator ran away*" $output]
 } {1 1}
 
+test overload-1 {an overloaded first frame is recorded, the next frame is held to its ideal code} {
+    set text [trace_text [list $frame_high $frame_low] vout_drift -0.05 drift_frames {0}]
+    set path [write_trace [file join $scratch overload.dat] $text]
+    lassign [run_post -trace $path -cycles 16 -overload 1 10.5 -5] status output
+    list $status [regexp {overload_code = 12\noverload_vout_low_v = -0\.19\d+\n} $output] \
+        [string match "*overload_we_error_mv = 0.000\ncode = 4\nideal_code = 4.0\ncode_error = 0" $output]
+} {0 1 1}
+
+test overload-4 {a second frame that also runs away is still refused} {
+    set text [trace_text [list $frame_high $frame_low] vout_drift -0.05]
+    set path [write_trace [file join $scratch overload_both.dat] $text]
+    lassign [run_post -trace $path -cycles 16 -overload 1 10.5 -5] status output
+    list $status [string match "*integrator ran away in the frame from 1.85*" $output]
+} {1 1}
+
+test overload-2 {the same trace without the overload option is refused} {
+    set text [trace_text [list $frame_high $frame_low] vout_drift -0.05]
+    set path [write_trace [file join $scratch overload.dat] $text]
+    lassign [run_post -trace $path -cycles 16 10.5 -5] status output
+    list $status [string match "*integrator ran away*" $output]
+} {1 1}
+
+test overload-3 {an overload option that names no frame number is refused} {
+    set path [write_trace [file join $scratch known.dat] [trace_text [list $frame_high]]]
+    lassign [run_post -trace $path -cycles 16 -overload first 5] status output
+    list $status [string match "*is not a frame number*" $output]
+} {1 1}
+
 test reversed-2 {DAC steering against the bitstream disagrees with the sequencer} {
     set path [write_trace [file join $scratch swapped.dat] [trace_text [list $frame_high] swap_dac 1]]
     lassign [run_post -trace $path -cycles 16 5] status output

@@ -4,7 +4,7 @@
 proc trace_text {frames args} {
     set options [dict merge {
         vdd 1.8 step 0.5e-6 period 10e-6 sequencer {} swap_dac 0 both_dac 0
-        vout_drift 0.0 we_offset 0.0 valid 1 aborted {}
+        vout_drift 0.0 drift_frames {} we_offset 0.0 valid 1 aborted {}
     } $args]
     dict with options {}
 
@@ -18,7 +18,7 @@ proc trace_text {frames args} {
             set snk $bit
             if {$swap_dac} {lassign [list $snk $src] src snk}
             if {$both_dac} {set src 1; set snk 1}
-            lappend periods [dict create rst 0 src $src snk $snk valid 0 code $code]
+            lappend periods [dict create rst 0 src $src snk $snk valid 0 code $code frame $index]
         }
         set code [tcl::mathop::+ {*}$bits]
         if {[llength $sequencer] > $index} {set code [lindex $sequencer $index]}
@@ -52,7 +52,8 @@ proc trace_text {frames args} {
         for {set bit 9} {$bit >= 0} {incr bit -1} {
             lappend row [expr {(($value >> $bit) & 1) ? $vdd : 0.0}]
         }
-        if {![dict get $state rst]} {
+        set drifts [expr {![llength $drift_frames] || ([dict exists $state frame] && [dict get $state frame] in $drift_frames)}]
+        if {![dict get $state rst] && $drifts} {
             set vout [expr {$vout + $vout_drift * $step / $period}]
         } else {
             set vout 0.6
