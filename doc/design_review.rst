@@ -66,13 +66,16 @@ cover does not exist yet.
      - major
      - The model clamps VOUT to the OTA's output range and the sweep spans +-10.5 nA.
      - The code extraction refuses a frame in which VOUT leaves 0.30 V to 1.27 V. The overload
-       run at tt and the model's sweep are not built yet.
+       bench at tt (a +10.5 nA frame, then 0 nA) records WE's excursion and the next code, run
+       outside CI (figures in the datasheet). The model's sweep is not built yet.
    * - R7
      - The excursion below VREF at ss, 0 C, 1.62 V with cap low is about 220 mV, not 190 mV, and
        no locked corner combines the low supply with cap low.
      - minor
      - The budget reads about 220 mV.
-     - The crossing run of conv9 at ss, 0 C, 1.62 V with cap low is not run yet.
+     - conv9 at ss, 0 C, 1.62 V with low passives, run outside CI from hand-edited decks,
+       since signoff pairs the passives with the process corner. The excursion below VREF was
+       110 mV (figures in the datasheet).
    * - R8
      - Sizing the halves to the offset share allows 0.75% per half, which gives 1.6% FS of gain
        error at 3 sigma.

@@ -34,8 +34,8 @@ integrator, times the DAC and counts the ones of each frame into the code.
 
 Every figure is from the schematic: transistors with junction areas and estimated wire loads, no
 extracted layout yet. All come from one run of `make test` (`signoff run`) on a clean clone at
-commit f49bdb6, except the last two lines, which come from `make typ` and the reset_mid bench at
-that commit. The mismatch rows give the range of 30 fixed-seed samples at each corner.
+commit f49bdb6, except the last three lines, which come from `make typ`, the reset_mid bench and
+the overload bench (the last at commit f24d341). The datasheet lists the crossing runs. The mismatch rows give the range of 30 fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -56,6 +56,7 @@ that commit. The mismatch rows give the range of 30 fixed-seed samples at each c
 | Sequencer self-checking bench, OpenROAD slack and routing | | | | | open: not built yet |
 | `make typ`: code at +5 nA, ideal 192 | | 192 | | | |
 | reset_mid: code of the frame after RST_N in mid-conversion, ideal 192 | | 192 | | | |
+| overload: code of the 0 nA frame after a +10.5 nA frame, ideal 128 | | 128 | | | |
 
 The last line of `signoff run` was `SIGNOFF OPEN`. Only `SIGNOFF PASS` is signed off.
 
