@@ -84,6 +84,7 @@ The project needs these tools, which the machine image provides:
 | Icarus Verilog 13 | the sequencer under d_cosim and its reset test |
 | Tcl 8.6 with tcltest | code extraction from the conversion traces and its tests |
 | sky130A under `$PDK_ROOT` | device models and the sky130_fd_sc_hd standard cells (simulated as transistors) |
+| Python 3 with matplotlib (from PyPI) | only scripts/plot_conversion.py, which draws the datasheet's plot from a conversion trace. CI does not use it |
 
 ## Project layout
 
