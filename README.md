@@ -35,7 +35,7 @@ integrator, times the DAC and counts the ones of each frame into the code.
 Every figure is from the schematic: transistors with junction areas and estimated wire loads, no
 extracted layout yet. All come from one run of `make test` (`signoff run`) on a clean clone at
 commit f24d341, except the last three lines, which come from `make typ`, the reset_mid bench and
-the overload bench at that commit. The datasheet lists the crossing runs. The mismatch rows give the range of 30 fixed-seed samples at each corner.
+the overload bench, run between commits f49bdb6 and f24d341 with the same circuits and bench. The datasheet lists the crossing runs. The mismatch rows give the range of 30 fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|

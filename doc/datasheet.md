@@ -46,7 +46,7 @@ VOUT to its limit within about 50 us.
 ## Results
 
 All row figures come from one run of `make test` (`signoff run`) on a clean clone at commit
-f49bdb6, on the schematic. The mismatch rows give the range of 30 fixed-seed samples at each corner.
+f24d341, on the schematic. The mismatch rows give the range of 30 fixed-seed samples at each corner.
 The noise is an estimate from .noise with the DAC held in each state, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
 
@@ -108,7 +108,8 @@ uncancelled. The budget for the net charge is 0.2 fC a transition.
 
 ## Runs outside CI
 
-These runs use the benches of commit f24d341 on the schematic and are not part of `make test`.
+These runs are on the schematic and are not part of `make test`. They were made between commits
+f49bdb6 and f24d341, which have the same circuits, sequencer and conversion bench.
 
 | Run | Command or deck | Result |
 |---|---|---|
