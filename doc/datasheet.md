@@ -78,7 +78,9 @@ code 192 in the next whole frame. The figure below shows the `make typ` run. It 
 ## Blocks
 
 Block figures from the block benches, each run as
-`signoff sim signoff/roustat.toml BENCH --corner CORNER` on the schematic.
+`signoff sim signoff/roustat.toml BENCH --corner CORNER` on the schematic when the block was first
+committed. The pm plateau is from the pm bench before it took the real bias, DAC and comparator
+loads, which moved it by less than 0.1 dB at tt.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
