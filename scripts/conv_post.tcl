@@ -1,6 +1,7 @@
-# Usage: tclsh scripts/conv_post.tcl ?-trace FILE? ?-cycles N? ?-overload K? CURRENT_NA ...
+# Usage: tclsh scripts/conv_post.tcl ?-trace FILE? ?-cycles N? ?-overload K? ?-decisions FILE? CURRENT_NA ...
 # One current for each frame of the trace, in order. Frame K (from 1) may overload:
-# its excursion is printed and its code is not held to the ideal one.
+# its excursion is printed and its code is not held to the ideal one. -decisions writes
+# each DAC period's falling edge, frame number and decision, for the datasheet's plot.
 
 source [file join [file dirname [info script]] convcode.tcl]
 
@@ -12,11 +13,13 @@ proc main {arguments} {
     }
     set currents {}
     set overloaded {}
+    set decisions ""
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         switch -- $word {
             -trace    {set arguments [lassign $arguments trace]}
             -cycles   {set arguments [lassign $arguments cycles]}
+            -decisions {set arguments [lassign $arguments decisions]}
             -overload {
                 set arguments [lassign $arguments frame]
                 if {![string is integer -strict $frame] || $frame < 1} {
@@ -33,12 +36,16 @@ proc main {arguments} {
         }
     }
     if {$trace eq "" || ![llength $currents]} {
-        error "usage: conv_post.tcl ?-trace FILE? ?-cycles N? CURRENT_NA ..."
+        error "usage: conv_post.tcl ?-trace FILE? ?-cycles N? ?-overload K? ?-decisions FILE? CURRENT_NA ..."
     }
 
     set frames [convcode::frames [convcode::read_trace $trace] $overloaded]
     if {[llength $frames] < [llength $currents]} {
         error "trace holds [llength $frames] complete frames, [llength $currents] expected"
+    }
+
+    if {$decisions ne ""} {
+        write_decisions $decisions $frames
     }
 
     set codes {}
@@ -70,6 +77,20 @@ proc main {arguments} {
         puts "gain_error_pct = [format %.4f $gain]"
         puts "offset_error_pct = [format %.4f $offset]"
     }
+}
+
+proc write_decisions {path frames} {
+    set handle [open $path w]
+    puts $handle "time_s frame snk"
+    set number 0
+    foreach frame $frames {
+        incr number
+        foreach decision [dict get $frame decisions] {
+            lassign $decision time snk
+            puts $handle "[format %.9e $time] $number $snk"
+        }
+    }
+    close $handle
 }
 
 if {[catch {main $argv} message]} {

@@ -141,6 +141,7 @@ proc convcode::frames {data {overloaded {}}} {
             set inside 1
             set ones 0
             set count 0
+            set decisions {}
             set start [dict get $state time]
         }
         if {!$inside} continue
@@ -150,6 +151,7 @@ proc convcode::frames {data {overloaded {}}} {
             }
             incr ones [dict get $state snk]
             incr count
+            lappend decisions [list [dict get $state time] [dict get $state snk]]
             continue
         }
         # RST_N in mid-frame closes the reset with no valid code: the frame is aborted
@@ -163,7 +165,7 @@ proc convcode::frames {data {overloaded {}}} {
         }
         set stop [dict get $state time]
         lappend frames [dict create start $start stop $stop cycles $count ones $ones \
-            sequencer $code excursion [excursion $data $start $stop]]
+            sequencer $code decisions $decisions excursion [excursion $data $start $stop]]
         set inside 0
     }
 

@@ -1,4 +1,4 @@
-"""Plot a conversion trace written by the conversion benches (wrdata, vector names)."""
+"""Plot a conversion trace and the decisions that conv_post.tcl -decisions read from it."""
 import sys
 
 import matplotlib
@@ -16,24 +16,25 @@ def read_trace(path):
     return columns
 
 
-def main(trace, output, title):
+def read_decisions(path):
+    with open(path) as handle:
+        if handle.readline().split() != ["time_s", "frame", "snk"]:
+            sys.exit(f"plot_conversion.py: {path} is no decisions file")
+        return [(float(time), int(frame), int(snk)) for time, frame, snk in (line.split() for line in handle)]
+
+
+def main(trace, decisions, output, title):
     data = read_trace(trace)
     time_us = [t * 1e6 for t in data["time"]]
-    high = max(data["v(clk)"]) / 2
 
-    # running count of ones, read a quarter period after each falling clock edge
-    count_time, count, ones, previous = [], [], 0, data["v(clk)"][0]
-    edges = []
-    for t, clock in zip(time_us, data["v(clk)"]):
-        if previous >= high > clock:
-            edges.append(t)
-        previous = clock
-    for edge in edges:
-        index = min(range(len(time_us)), key=lambda i: abs(time_us[i] - (edge + 2.5)))
-        if data["v(rst)"][index] < high:
-            ones += data["v(snk)"][index] > high
-            count_time.append(edge)
-            count.append(ones)
+    # running count of ones within each frame
+    count_time, count, ones, current = [], [], 0, None
+    for time, frame, snk in read_decisions(decisions):
+        if frame != current:
+            ones, current = 0, frame
+        ones += snk
+        count_time.append(time * 1e6)
+        count.append(ones)
 
     figure, axes = plt.subplots(3, 1, figsize=(8, 6), sharex=True)
     axes[0].plot(time_us, data["v(vout)"], linewidth=0.6)
@@ -52,6 +53,6 @@ def main(trace, output, title):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot_conversion.py TRACE OUTPUT.png TITLE")
+    if len(sys.argv) != 5:
+        sys.exit("usage: plot_conversion.py TRACE DECISIONS OUTPUT.png TITLE")
     main(*sys.argv[1:])

@@ -187,7 +187,35 @@ test garbled-2 {a trace without the VOUT column is refused} {
 
 test usage-1 {no current given is refused} {
     lassign [run_post -trace [file join $scratch known.dat]] status output
-    list $status [string match "*usage*" $output]
+    list $status [string match "*usage*-overload K*-decisions FILE*" $output]
 } {1 1}
+
+# DECISIONS FOR THE PLOT
+test decisions-1 {each DAC period's decision is written with its frame} {
+    set path [write_trace [file join $scratch known.dat] [trace_text [list $frame_high $frame_low]]]
+    set written [file join $scratch decisions.txt]
+    run_post -trace $path -cycles 16 -decisions $written 5 -5
+    set handle [open $written]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    set bits {}
+    foreach line [lrange $lines 1 end] {
+        lassign $line time frame snk
+        dict lappend bits $frame $snk
+    }
+    list [lindex $lines 0] [llength $lines] [dict get $bits 1] [dict get $bits 2]
+} [list "time_s frame snk" 33 $frame_high $frame_low]
+
+test decisions-2 {decision times rise by one clock period} {
+    set path [write_trace [file join $scratch known.dat] [trace_text [list $frame_high]]]
+    set written [file join $scratch decisions_time.txt]
+    run_post -trace $path -cycles 16 -decisions $written 5
+    set handle [open $written]
+    set lines [lrange [split [string trim [read $handle]] "\n"] 1 end]
+    close $handle
+    set first [lindex $lines 0 0]
+    set second [lindex $lines 1 0]
+    format %.2f [expr {($second - $first) * 1e6}]
+} {10.00}
 
 cleanupTests
