@@ -6,7 +6,7 @@ VVP      ?= vvp
 SEQ_RTL := rtl/roustat_seq.sv
 SEQ_VVP := build/rtl/roustat_seq.vvp
 
-.PHONY: all rtl typ test tcltest signoff seq-reset clean
+.PHONY: all rtl typ test tcltest signoff seq-reset crossings clean
 
 all: rtl
 
@@ -20,6 +20,18 @@ $(SEQ_VVP): $(SEQ_RTL)
 # TYPICAL CONVERSION
 typ: rtl
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt
+
+# CROSSINGS
+# Each block bench and the short whole-circuit benches at the corners that pair supply,
+# temperature and passives apart from the process, then conv9 at reltol 1e-4. About 25
+# minutes on 8 cores. The figures are collected into doc/crossings.md.
+CROSSING_CORNERS := ss_0c_1v62_rclow,ff_70c_1v62_rchigh,sf_0c_1v62,fs_70c_1v62
+CROSSING_BENCHES := ota_block integrator_block dac_block comparator_block bias_block pm noise mismatch zero conv9
+
+crossings: rtl
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
+	$(SIGNOFF) sim benches/crossings.toml conv9 --corner ss_cold,ff_hot --at conv_reltol=1e-4 --out build/reltol
+	tclsh scripts/crossings_table.tcl build/crossings build/reltol > doc/crossings.md
 
 # ICARUS RESET TEST
 seq-reset: build/seq/reset_tb.vvp

@@ -46,12 +46,16 @@ a_code [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid] [c9 c8 c7 c6 
 
 * RUN
 * Gear integration, because trapezoidal rings on the DAC's large gate capacitances.
-* reltol 1e-3 halves the timepoints of a frame; the tt code was the same at 1e-4.
-.options method=gear reltol=1e-3
+* The decks set conv_reltol to 1e-3, which halves the timepoints of a frame. The codes were
+* the same at 1e-4 (see the datasheet's crossings).
+.options method=gear
 .csparam tstop={tstop}
 .csparam supply_level={vdd}
+.csparam conv_reltol={conv_reltol}
 .control
 set num_threads=1
+set tolerance = $&conv_reltol
+option reltol = $tolerance
 save v(clk) v(rst) v(src) v(snk) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(vout) v(we) i(vsupply)
 tran 0.2u $&tstop
 * The sequencer draws nothing under d_cosim, so this is the analog core and its
