@@ -1,5 +1,14 @@
 Integrator loop gain, broken at the OTA inverting input
 
+* BLOCKS
+* signoff replaces the file of every block that a configuration lists as a cell, so a
+* configuration that draws one block takes the others from here.
+.include circuits/ota.spice
+.include circuits/bias.spice
+.include circuits/cint.spice
+.include circuits/dac.spice
+.include circuits/comparator.spice
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 

@@ -81,15 +81,4 @@ xdcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps
 xsnkc vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half sink unit at 0.25 uA
 xdcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.2 V across the output mirror at ss
 
-* WIRE ESTIMATES
-cwtail tail vss 10f
-cwfoldp foldp vss 10f
-cwfoldn foldn vss 10f
-cwmirror mirror vss 3f
-cwtopp topp vss 2f
-cwtopn topn vss 2f
-cwvbn vbn vss 3f
-cwvcn vcn vss 3f
-cwvcp vcp vss 3f
-cwrep rep vss 2f
 .ends ota
