@@ -1,5 +1,3 @@
-# Magic batch script: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl
-
 # DRAWING HELPERS
 proc grid {v} {
     return [format %.3f [expr {round($v / 0.005) * 0.005}]]
@@ -482,8 +480,8 @@ foreach key [array names trunk_y] {
 # PORTS
 set index 1
 foreach {name layer x y} [list \
-    vdd m2 0 [expr {$y_vdd + 0.5}] \
-    vss m2 0 [expr {$y_vss - 0.5}] \
+    vdd m2 16 [expr {$y_vdd + 0.5}] \
+    vss m2 16 [expr {$y_vss - 0.5}] \
     inp m2 [expr {[ring_side ppw w] + 0.1}] [pad_y ppw 0 top] \
     inn m2 [expr {[ring_side ppw w] + 0.1}] [pad_y ppw 0 bottom] \
     out m3 20 [expr {$y_pt + 1.5}] \
