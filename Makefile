@@ -1,12 +1,18 @@
 SIGNOFF  ?= signoff
 CONFIG   := signoff/roustat.toml
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+DRAWN    := ota
+GDS      := $(DRAWN:%=build/layout/%.gds)
+CONFIGS  := $(CONFIG) $(DRAWN:%=signoff/%.toml)
 IVERILOG ?= iverilog
 VVP      ?= vvp
 
 SEQ_RTL := rtl/roustat_seq.sv
 SEQ_VVP := build/rtl/roustat_seq.vvp
 
-.PHONY: all rtl typ test tcltest signoff seq-reset crossings clean
+.PHONY: all rtl gds layout typ test tcltest signoff seq-reset crossings clean
 
 all: rtl
 
@@ -17,8 +23,23 @@ $(SEQ_VVP): $(SEQ_RTL)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $(SEQ_RTL)
 
+# DRAWN BLOCKS
+gds: $(GDS)
+
+build/layout/%.gds: layout/%.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || (cat build/layout/$*.log; exit 1)
+
+$(GDS): | build/layout
+
+build/layout:
+	mkdir -p $@
+
+# DRC, LVS, extraction and each drawn block's own row
+layout: gds rtl
+	@status=0; for config in $(DRAWN:%=signoff/%.toml); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
 # TYPICAL CONVERSION
-typ: rtl
+typ: rtl gds
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt
 
 # CROSSINGS
@@ -28,7 +49,7 @@ typ: rtl
 CROSSING_CORNERS := ss_0c_1v62_rclow,ff_70c_1v62_rchigh,sf_0c_1v62,fs_70c_1v62
 CROSSING_BENCHES := ota_block integrator_block dac_block comparator_block bias_block pm noise mismatch zero conv9
 
-crossings: rtl
+crossings: rtl gds
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
 	$(SIGNOFF) sim benches/crossings.toml conv9 --corner ss_cold,ff_hot --at conv_reltol=1e-4 --out build/reltol
 	tclsh scripts/crossings_table.tcl build/crossings build/reltol > doc/crossings.md
@@ -45,13 +66,13 @@ build/seq/reset_tb.vvp: $(SEQ_RTL) benches/seq/reset_tb.sv
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+signoff: rtl gds
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-test: tcltest rtl
+test: tcltest rtl gds
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
