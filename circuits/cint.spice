@@ -11,7 +11,6 @@ xcap5 we out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcap6 we out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcap7 we out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcap8 we out sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-cbottom out vss 50f $ bottom plate to substrate, which the kit model leaves out
 
 * RESET T-SWITCH
 * Both series switches are NMOS. Their low terminal stays near VREF, so they conduct with
@@ -19,7 +18,4 @@ cbottom out vss 50f $ bottom plate to substrate, which the kit model leaves out
 xswe we rst mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for little channel charge
 xsout mid rst out vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsmid mid rstb vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds mid at VREF while open
-
-* WIRE ESTIMATES
-cwmid mid vss 3f
 .ends cint
