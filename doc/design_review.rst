@@ -65,17 +65,17 @@ cover does not exist yet.
        about 150 cycles while the code reads 1023, and nothing shows it.
      - major
      - The model clamps VOUT to the OTA's output range and the sweep spans +-10.5 nA.
-     - The code extraction refuses a frame in which VOUT leaves 0.30 V to 1.27 V. The overload
-       bench at tt (a +10.5 nA frame, then 0 nA) records WE's excursion and the next code, run
-       outside CI (figures in the datasheet). The model's sweep is not built yet.
+     - The code extraction refuses a frame in which VOUT leaves 0.30 V to 1.27 V. Covered by the
+       overload bench at tt (a +10.5 nA frame, then 0 nA), which records WE's excursion and the
+       next code, run outside CI (figures in the datasheet). The model's sweep is not built yet.
    * - R7
      - The excursion below VREF at ss, 0 C, 1.62 V with cap low is about 220 mV, not 190 mV, and
        no locked corner combines the low supply with cap low.
      - minor
      - The budget reads about 220 mV.
-     - conv9 at ss, 0 C, 1.62 V with low passives, run outside CI from hand-edited decks,
-       since signoff pairs the passives with the process corner. The excursion below VREF was
-       110 mV (figures in the datasheet).
+     - Covered by `make crossings`, which runs conv9 and every short bench through
+       benches/crossings.toml at ss, 0 C, 1.62 V with low passives and at three other crossings
+       (doc/crossings.md). The excursion below VREF was 110 mV at that crossing.
    * - R8
      - Sizing the halves to the offset share allows 0.75% per half, which gives 1.6% FS of gain
        error at 3 sigma.
@@ -97,3 +97,50 @@ cover does not exist yet.
      - The power figure includes the sequencer from a transistor-level run of its synthesized
        netlist inside the same bench.
      - The power row stays open until the flow exists.
+
+Second review
+-------------
+
+The changed plan, the first-cut circuits and the locked rows of the drawn blocks were read once more
+by one reviewer, who worked concrete cases through them. Four faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - The kit's combined models, which signoff loads, end every nfet_01v8 and pfet_01v8 bin at
+       L = 20.2 um. A 100 um device would stop ngspice and void every run that holds the DAC or
+       the bias.
+     - blocker
+     - No device is longer than 20 um. Long units are series stacks, and parallel units are one
+       stack whose kit devices carry m and mult, with the series nodes tied in the layout.
+     - The conversion decks at every corner in CI. The DAC's LVS against the merged schematic in
+       its own configuration.
+   * - S2
+     - At 12 minutes a frame, 18 conversions and the faults that rerun them were about 290
+       CPU-minutes, 145 minutes on 2 cores against CI's limit of 120.
+     - major
+     - The agreement row shares conv5's run, no planted fault reruns a conversion, and the
+       merged stacks bring a conversion from 11 min 34 s to 4 min 52 s at tt.
+     - The typ bench timed before and after the merge (doc/failures/conversion-simulation-time.md),
+       and the CI run's wall and CPU time with the estimate for 2 cores (doc/ci_time.md).
+   * - S3
+     - A bench of the OTA and Cint alone needs an ideal source in place of the DAC and leaves out
+       the half-period DAC delay and the comparator offset, so it reads about 156 mV of margin
+       where the loop has about 80 mV.
+     - major
+     - integrator_swing runs the real loop at 1.62 V with the drawn Cint, the other blocks as
+       schematics and the sequencer under d_cosim, over 30 DAC periods at +10 nA and at -10 nA.
+     - The swing_margin row of the cint configuration at every corner.
+   * - S4
+     - The ideal bottom-plate capacitor in circuits/cint.spice would fail LVS, and every
+       whole-circuit row once Cint has its layout key.
+     - major
+     - A drawn block drops its estimated wire and bottom-plate loads, which extraction replaces.
+     - LVS of the cint, ota and dac configurations.

@@ -45,6 +45,13 @@ test table-3 {a run that printed nothing is named} {
 } {0 1}
 
 # INPUTS THAT MUST FAIL
+test table-4 {a figure printed once a frame keeps its values in order} {
+    set out [file join $scratch frames]
+    write_log [file join $out spec conv9 hot] "code = 243\ncode = 13\ngain_error_pct = -0.61"
+    lassign [run_table $out] status output
+    list $status [string match "*| code | 243 / 13 |*" $output]
+} {0 1}
+
 test missing-1 {a folder with no bench runs is refused} {
     lassign [run_table [file join $scratch nothing]] status output
     list $status [string match "*holds no bench runs*" $output]
