@@ -3,7 +3,7 @@
 ## Symptom
 The first transistor-level typ conversion started with WE 0.50 V above VREF and VOUT at 0.03 V.
 The loop recovered within about 20 us, before the first frame opened at 45 us, and the code was
-right. The plan still requires every whole-circuit bench to start from an operating point with the
+right. Every whole-circuit bench must still start from an operating point with the
 reset closed and no charge on the double layer.
 
 ## Cause

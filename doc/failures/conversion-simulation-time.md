@@ -1,7 +1,7 @@
 # Transistor conversion four times over its time budget
 
 ## Symptom
-The plan budgets a 256-cycle transistor conversion at 3 minutes of one core. With every block on
+We budgeted a 256-cycle transistor conversion at 3 minutes of one core. With every block on
 transistors, typ at tt did not finish within 10 minutes. A 150 us slice took 46 s against 7.6 s
 with small stand-in DAC and bias cells, at the same count of timepoints.
 
