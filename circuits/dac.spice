@@ -49,21 +49,6 @@ xmdrv3p snkn snk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xmdrv4n snkp snkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdrv4p snkp snkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* WIRE ESTIMATES
-cwpref pref vss 5f
-cwpsrc psrc vss 2f
-cwpcom pcom vss 2f
-cwpmid pmid vss 2f
-cwnmidd nmidd vss 5f
-cwnmid nmid vss 5f
-cwnsnk nsnk vss 2f
-cwncom ncom vss 2f
-cwvcp vcp vss 3f
-cwvcn vcn vss 3f
-cwsrcn srcn vss 1f
-cwsrcp srcp vss 1f
-cwsnkn snkn vss 1f
-cwsnkp snkp vss 1f
 .ends dac
 
 * UNIT CELLS
