@@ -145,21 +145,35 @@ snap internal
 # the parallel devices of the schematic.  Single units cross over in the gap.
 # pattern: one letter a row of the left column
 # groups: letter -> {drain net, tie track offset, or "" for a single unit}
-proc unit_array {type w l nf pattern groups c0 y gap supply gatenet tapkind toward} {
+proc unit_array {type w l nf pattern groups c0 y gap supply gatenet tapkind toward split} {
     set rows [llength $pattern]
     set half [expr {(($nf - 1) * ($l + 0.29) + $l + 0.58) / 2.0}]
     set xleft [expr {$c0 + $half - 0.145}]
     set xright [expr {$xleft + 2 * $half - 0.29 + $gap}]
     set units [expr {$rows - 2}]
-    set left [device $type $xleft $y w $w l $l nf $nf m $units guard 0 poverlap 1]
-    set right [device $type $xright $y w $w l $l nf $nf m $units guard 0 poverlap 1]
+    if {$split} {
+        # A tap row through the centre keeps every P-diffusion within 15 um of
+        # an N-tap (LU.3); the halves sit symmetric about it.
+        set pitch [expr {$w + 2 * ([string match *pfet* $type] ? 0.32 : 0.275)}]
+        set k [expr {$units / 2}]
+        set halves [list [expr {$y - 0.75 - $k * $pitch / 2.0}] [expr {$y + 0.75 + $k * $pitch / 2.0}]]
+    } else {
+        set k $units
+        set halves [list $y]
+    }
+    set inner {}
+    set grows {}
+    foreach yh $halves {
+        set left [device $type $xleft $yh w $w l $l nf $nf m $k guard 0 poverlap 1]
+        set right [device $type $xright $yh w $w l $l nf $nf m $k guard 0 poverlap 1]
+        lappend inner {*}[dict get $left rows]
+        lappend grows {*}[dict get $left grows]
+    }
     set lc [dict get $left cols]
     set rc [dict get $right cols]
-    set grows [dict get $left grows]
 
     # The dummy rows are cells of their own, so that their gates can go to the
     # supply; they sit one poly space beyond the outer contact rows.
-    set inner [dict get $left rows]
     set pitch [expr {2 * ([lindex $inner 0] - [lindex $grows 0] + 0.165) + 0.21}]
     set dummygates {}
     set ys {}
@@ -192,8 +206,13 @@ proc unit_array {type w l nf pattern groups c0 y gap supply gatenet tapkind towa
         rect nwell [expr {$c0 - 0.9}] [expr {$ytap0 - 0.7}] [expr {$cend + 0.9}] [expr {$ytap1 + 0.7}]
     }
 
+    set taps [list $ytap0 $ytap1]
+    if {$split} {
+        lappend taps [tap $tapkind [expr {$c0 - 0.5}] [expr {$cend + 0.5}] [expr {$y - 0.3}]]
+    }
+
     # supply track over the first contact column: sources, dummies and taps
-    foreach yy [list $ytap0 $ytap1 {*}$ys] {via1 $c0 $yy}
+    foreach yy [list {*}$taps {*}$ys] {via1 $c0 $yy}
     wire metal2 $c0 $ytap0 $c0 $ytap1
     drop $supply $c0 [expr {$down ? $ytap0 : $ytap1}] m2
 
@@ -294,13 +313,15 @@ proc unit_array {type w l nf pattern groups c0 y gap supply gatenet tapkind towa
 
 # SMALL DEVICES
 # S/D stubs leave the device sideways and the gate leaves from its lower
-# contact, so the three drops of a short device stay 0.6 um apart.
-proc small {type x y w l sdl gnet sdr} {
+# contact, so the three drops of a short device stay 0.6 um apart.  A switch's
+# WE stub reaches 2 um, because every femtofarad from a switch gate to WE is
+# 1.8 fC of charge at each transition.
+proc small {type x y w l sdl gnet sdr {reach {0.6 0.6}}} {
     set dev [device $type $x $y w $w l $l nf 1 guard 0 topc 0]
     set cols [dict get $dev cols]
     set yy [lindex [dict get $dev rows] 0]
-    set xa [expr {[lindex $cols 0] - 0.6}]
-    set xb [expr {[lindex $cols end] + 0.6}]
+    set xa [expr {[lindex $cols 0] - [lindex $reach 0]}]
+    set xb [expr {[lindex $cols end] + [lindex $reach 1]}]
     stub [lindex $cols 0] $yy $xa
     stub [lindex $cols end] $yy $xb
     set gy [lindex [dict get $dev grows] 0]
@@ -347,11 +368,11 @@ proc chain {type w l nf m x0 y snet dnet} {
 # ARRAYS
 # NMOS: the four sink-reference units (N), the sink unit (K), the cascode-bias unit (P)
 set nmos [unit_array sky130_fd_pr__nfet_01v8 2 20 20 {D N N K P N N D} \
-              {N {nmid 1.0} K {nsnk ""} P {vcp ""}} 7.0 15.0 5.0 vss nmidd p up]
+              {N {nmid 1.0} K {nsnk ""} P {vcp ""}} 7.0 15.0 5.0 vss nmidd p up 0]
 # PMOS: ten reference units (R), four sink-reference units (M), the source unit (S)
 # and the cascode-bias unit (B)
 set pmos [unit_array sky130_fd_pr__pfet_01v8 2 20 10 {D R M R R R M R S B R M R R R M R D} \
-              {R {pref 1.0} M {pmid 2.0} S {psrc ""} B {vcn ""}} 12.0 80.0 5.0 vdd iref n down]
+              {R {pref 1.0} M {pmid 2.0} S {psrc ""} B {vcn ""}} 12.0 81.0 5.0 vdd iref n down 1]
 
 # PMOS ROW BESIDE THE ARRAY
 set ydev 60.0
@@ -359,19 +380,19 @@ set xgroup [expr {[dict get $pmos right] + 6.0}]
 lassign [chain sky130_fd_pr__pfet_01v8 0.42 20 10 2 [expr {$xgroup + 3.0}] $ydev vdd vcp] x top1
 set x [expr {$x + 1.3}]
 set tops [list $top1]
-foreach {type w l sdl gnet sdr} {
-    sky130_fd_pr__pfet_01v8     4    1    pref  vcp   iref
-    sky130_fd_pr__pfet_01v8     4    1    pmid  vcp   nmidd
-    sky130_fd_pr__pfet_01v8     4    1    psrc  vcp   pcom
-    sky130_fd_pr__pfet_01v8     0.84 0.15 vdd   src   srcn
-    sky130_fd_pr__pfet_01v8     0.84 0.15 vdd   srcn  srcp
-    sky130_fd_pr__pfet_01v8     0.84 0.15 vdd   snk   snkn
-    sky130_fd_pr__pfet_01v8     0.84 0.15 vdd   snkn  snkp
-    sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 dump  srcp  pcom
-    sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 pcom  srcn  we
+foreach {type w l sdl gnet sdr reach} {
+    sky130_fd_pr__pfet_01v8     4    1    pref  vcp   iref  {0.6 0.6}
+    sky130_fd_pr__pfet_01v8     4    1    pmid  vcp   nmidd {0.6 0.6}
+    sky130_fd_pr__pfet_01v8     4    1    psrc  vcp   pcom  {0.6 0.6}
+    sky130_fd_pr__pfet_01v8     0.84 0.15 vdd   src   srcn  {0.6 0.6}
+    sky130_fd_pr__pfet_01v8     0.84 0.15 vdd   srcn  srcp  {0.6 0.6}
+    sky130_fd_pr__pfet_01v8     0.84 0.15 vdd   snk   snkn  {0.6 0.6}
+    sky130_fd_pr__pfet_01v8     0.84 0.15 vdd   snkn  snkp  {0.6 0.6}
+    sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 dump  srcp  pcom  {0.6 0.6}
+    sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 pcom  srcn  we    {0.6 2.0}
 } {
     set x [expr {$x + $l / 2.0 + 0.9}]
-    lassign [small $type $x $ydev $w $l $sdl $gnet $sdr] x top
+    lassign [small $type $x $ydev $w $l $sdl $gnet $sdr $reach] x top
     lappend tops $top
 }
 set ytap [tap n $xgroup [expr {$x + 0.5}] [expr {[tcl::mathfunc::max {*}$tops] + 0.6}]]
@@ -382,18 +403,18 @@ drop vdd [expr {$xgroup + 0.4}] $ytap
 set xgroup [expr {$x + 4.0}]
 set x $xgroup
 set tops {}
-foreach {type w l sdl gnet sdr} {
-    sky130_fd_pr__nfet_01v8 0.42 0.15 we    snkp  ncom
-    sky130_fd_pr__nfet_01v8 0.42 0.15 ncom  snkn  dump
-    sky130_fd_pr__nfet_01v8 0.42 0.15 srcn  src   vss
-    sky130_fd_pr__nfet_01v8 0.42 0.15 srcp  srcn  vss
-    sky130_fd_pr__nfet_01v8 0.42 0.15 snkn  snk   vss
-    sky130_fd_pr__nfet_01v8 0.42 0.15 snkp  snkn  vss
-    sky130_fd_pr__nfet_01v8 4    1    nmidd vcn   nmid
-    sky130_fd_pr__nfet_01v8 4    1    ncom  vcn   nsnk
+foreach {type w l sdl gnet sdr reach} {
+    sky130_fd_pr__nfet_01v8     0.42 0.15 we    snkp  ncom  {2.0 0.6}
+    sky130_fd_pr__nfet_01v8     0.42 0.15 ncom  snkn  dump  {0.6 0.6}
+    sky130_fd_pr__nfet_01v8     0.42 0.15 srcn  src   vss   {0.6 0.6}
+    sky130_fd_pr__nfet_01v8     0.42 0.15 srcp  srcn  vss   {0.6 0.6}
+    sky130_fd_pr__nfet_01v8     0.42 0.15 snkn  snk   vss   {0.6 0.6}
+    sky130_fd_pr__nfet_01v8     0.42 0.15 snkp  snkn  vss   {0.6 0.6}
+    sky130_fd_pr__nfet_01v8     4    1    nmidd vcn   nmid  {0.6 0.6}
+    sky130_fd_pr__nfet_01v8     4    1    ncom  vcn   nsnk  {0.6 0.6}
 } {
     set x [expr {$x + $l / 2.0 + 0.9}]
-    lassign [small $type $x $ydev $w $l $sdl $gnet $sdr] x top
+    lassign [small $type $x $ydev $w $l $sdl $gnet $sdr $reach] x top
     lappend tops $top
 }
 lassign [chain sky130_fd_pr__nfet_01v8 0.5 20 10 1 [expr {$x + 1.5}] $ydev vss vcn] x top
@@ -403,8 +424,9 @@ drop vss [expr {$x - 0.4}] $ytap
 set xmax [expr {$x + 2.0}]
 
 # CHANNEL
-# one metal-3 bus a net, bottom to top
-set order {nmid nsnk vcp nmidd vss vcn snk src snkp snkn srcp srcn dump we ncom pcom pmid psrc pref vdd iref}
+# one metal-3 bus a net, bottom to top; WE lies next to the devices and far
+# from the switch drives
+set order {nmid nsnk vcp nmidd vss vcn snk src snkp snkn srcp srcn ncom pcom pmid psrc pref vdd iref dump we}
 set bus {}
 set k 0
 foreach net $order {

@@ -3,6 +3,8 @@ DAC block testbench
 * reference source impedance, also run at 1g
 .param rshunt=100g
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* the bias schematic, for configurations that do not list the bias as a cell
+.include $ROOT/circuits/bias.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
