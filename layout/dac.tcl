@@ -121,12 +121,7 @@ proc tap {kind x1 x2 y} {
     return [expr {$y + 0.3}]
 }
 
-# Bridge the gate contacts of one contact row
-proc bridge {dev y x1 x2} {
-    wire metal1 $x1 $y $x2 $y 0.23
-}
-
-# Load that matches a row's drain/source stub
+# metal-1 stub from a contact column to a via
 proc stub {x1 y x2} {
     wire metal1 [expr {$x1 - ($x2 > $x1 ? 0.115 : -0.115)}] $y [expr {$x2 + ($x2 > $x1 ? 0.16 : -0.16)}] $y 0.3
 }
