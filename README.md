@@ -81,7 +81,9 @@ Other targets:
 | `make crossings` | every block bench and the short whole-circuit benches at four crossings of supply, temperature and passives, then conv9 at reltol 1e-4; writes doc/crossings.md | about 25 minutes (on the schematic) |
 | `make gds` | the three layouts alone | seconds |
 
-`make test` took 36 minutes on 8 cores (doc/ci_time.md, with the estimate for 2 cores). CI runs
+`make test` took 36 minutes on 8 cores (doc/ci_time.md, with the estimate for 2 cores). `make typ`
+simulates one frame of the extracted core, and the CI run's two-frame conversions took up to
+29 minutes of one core, so it takes about a quarter of an hour. CI runs
 `.ci/run`, which installs the Debian packages it uses (make, tcl), checks the tools of the image and
 then calls `make test`. `make model` and `make sweep` do not exist yet (see below).
 
