@@ -10,6 +10,9 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 
 SEQ_RTL := rtl/roustat_seq.sv
+
+# Every configuration runs even after one fails, and the recipe then fails.
+signoff_each = @status=0; for config in $(1); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 SEQ_VVP := build/rtl/roustat_seq.vvp
 
 .PHONY: all rtl gds layout typ test tcltest signoff seq-reset crossings clean
@@ -36,7 +39,7 @@ build/layout:
 
 # DRC, LVS, extraction and each drawn block's own row
 layout: gds rtl
-	@status=0; for config in $(DRAWN:%=signoff/%.toml); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	$(call signoff_each,$(DRAWN:%=signoff/%.toml))
 
 # TYPICAL CONVERSION
 typ: rtl gds
@@ -67,12 +70,12 @@ tcltest:
 	tclsh tests/all.tcl
 
 signoff: rtl gds
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	$(call signoff_each,$(CONFIGS))
 
 test: tcltest rtl gds
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	$(call signoff_each,$(CONFIGS))
 
 clean:
 	rm -rf build

@@ -139,8 +139,6 @@ proc convcode::frames {data {overloaded {}}} {
         set before [lindex $states [expr {$k - 1}]]
         if {![dict get $state rst] && [dict get $before rst]} {
             set inside 1
-            set ones 0
-            set count 0
             set decisions {}
             set start [dict get $state time]
         }
@@ -149,8 +147,6 @@ proc convcode::frames {data {overloaded {}}} {
             if {[dict get $state src] == [dict get $state snk]} {
                 error "DAC period at [format %.3e [dict get $state time]] s has src = snk = [dict get $state src]"
             }
-            incr ones [dict get $state snk]
-            incr count
             lappend decisions [list [dict get $state time] [dict get $state snk]]
             continue
         }
@@ -164,7 +160,8 @@ proc convcode::frames {data {overloaded {}}} {
             set code [expr {2 * $code + [dict get $state $bit]}]
         }
         set stop [dict get $state time]
-        lappend frames [dict create start $start stop $stop cycles $count ones $ones \
+        set ones [tcl::mathop::+ 0 {*}[lmap decision $decisions {lindex $decision 1}]]
+        lappend frames [dict create start $start stop $stop cycles [llength $decisions] ones $ones \
             sequencer $code decisions $decisions excursion [excursion $data $start $stop]]
         set inside 0
     }
