@@ -330,6 +330,18 @@ proc small {type x y w l sdl gnet sdr {reach {0.6 0.6}}} {
 
 # Narrow diode stack: m = 1 runs c0 to cend, m = 2 folds at cend.  The gate
 # leaves from the lower contact row, bridged across the fingers.
+# One row of small devices, side by side from x, each given as type w l sdl gnet sdr reach.
+# Returns the x after the last device and the top of each device.
+proc small_row {x y devices} {
+    set tops {}
+    foreach {type w l sdl gnet sdr reach} $devices {
+        set x [expr {$x + $l / 2.0 + 0.9}]
+        lassign [small $type $x $y $w $l $sdl $gnet $sdr $reach] x top
+        lappend tops $top
+    }
+    return [list $x $tops]
+}
+
 proc chain {type w l nf m x0 y snet dnet} {
     set half [expr {(($nf - 1) * ($l + 0.29) + $l + 0.58) / 2.0}]
     set dev [device $type [expr {$x0 + $half - 0.145}] $y w $w l $l nf $nf m $m guard 0 poverlap 1]
@@ -375,7 +387,7 @@ set xgroup [expr {[dict get $pmos right] + 6.0}]
 lassign [chain sky130_fd_pr__pfet_01v8 0.42 20 10 2 [expr {$xgroup + 3.0}] $ydev vdd vcp] x top1
 set x [expr {$x + 1.3}]
 set tops [list $top1]
-foreach {type w l sdl gnet sdr reach} {
+lassign [small_row $x $ydev {
     sky130_fd_pr__pfet_01v8     4    1    pref  vcp   iref  {0.6 0.6}
     sky130_fd_pr__pfet_01v8     4    1    pmid  vcp   nmidd {0.6 0.6}
     sky130_fd_pr__pfet_01v8     4    1    psrc  vcp   pcom  {0.6 0.6}
@@ -385,20 +397,15 @@ foreach {type w l sdl gnet sdr reach} {
     sky130_fd_pr__pfet_01v8     0.84 0.15 vdd   snkn  snkp  {0.6 0.6}
     sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 dump  srcp  pcom  {0.6 0.6}
     sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 pcom  srcn  we    {0.6 2.0}
-} {
-    set x [expr {$x + $l / 2.0 + 0.9}]
-    lassign [small $type $x $ydev $w $l $sdl $gnet $sdr $reach] x top
-    lappend tops $top
-}
+}] x row_tops
+lappend tops {*}$row_tops
 set ytap [tap n $xgroup [expr {$x + 0.5}] [expr {[tcl::mathfunc::max {*}$tops] + 0.6}]]
 rect nwell [expr {$xgroup - 0.5}] [expr {$ydev - 3.5}] [expr {$x + 1.0}] [expr {$ytap + 1.0}]
 drop vdd [expr {$xgroup + 0.4}] $ytap
 
 # NMOS ROW BESIDE THE ARRAY
 set xgroup [expr {$x + 4.0}]
-set x $xgroup
-set tops {}
-foreach {type w l sdl gnet sdr reach} {
+lassign [small_row $xgroup $ydev {
     sky130_fd_pr__nfet_01v8     0.42 0.15 we    snkp  ncom  {2.0 0.6}
     sky130_fd_pr__nfet_01v8     0.42 0.15 ncom  snkn  dump  {0.6 0.6}
     sky130_fd_pr__nfet_01v8     0.42 0.15 srcn  src   vss   {0.6 0.6}
@@ -407,11 +414,7 @@ foreach {type w l sdl gnet sdr reach} {
     sky130_fd_pr__nfet_01v8     0.42 0.15 snkp  snkn  vss   {0.6 0.6}
     sky130_fd_pr__nfet_01v8     4    1    nmidd vcn   nmid  {0.6 0.6}
     sky130_fd_pr__nfet_01v8     4    1    ncom  vcn   nsnk  {0.6 0.6}
-} {
-    set x [expr {$x + $l / 2.0 + 0.9}]
-    lassign [small $type $x $ydev $w $l $sdl $gnet $sdr $reach] x top
-    lappend tops $top
-}
+}] x tops
 lassign [chain sky130_fd_pr__nfet_01v8 0.5 20 10 1 [expr {$x + 1.5}] $ydev vss vcn] x top
 lappend tops $top
 set ytap [tap p $xgroup $x [expr {[tcl::mathfunc::max {*}$tops] + 0.6}]]
