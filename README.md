@@ -37,7 +37,10 @@ netlists with the bias mirror, the comparator and the kit's logic cells as schem
 come from one clean-clone run of `.ci/run` (`make test`) at commit 30ba2fb, except the last line,
 from the typ bench at tt on the schematic with the circuits of commit 5a7f42a, before the blocks
 were drawn. The mismatch rows give the range of
-30 fixed-seed samples at each corner. doc/datasheet.md names the run of every other figure.
+30 fixed-seed samples at each corner. A second clean-clone run at commit 415a622, after changes to
+the Makefile, the frame reader and the DAC layout script that leave every circuit and layout
+geometry as it was, printed the same row figures and verdicts in 35 minutes. doc/datasheet.md names
+the run of every other figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|

@@ -19,3 +19,6 @@ conversions alone take three rounds of up to 29 minutes, so we estimate 115 to 1
 at CI's limit of 120 minutes, with no margin. The cost comes from the extracted DAC, which keeps all
 727 drawn devices where the schematic has 247 (on the merged schematic a conversion took 4 min 52 s
 at tt). A merged extracted netlist of the DAC is the open item that brings it down.
+
+A second run of the same kind at commit 415a622 took 35 min 2 s and 12,701 s of user time, with the
+same figures and verdicts.
