@@ -15,7 +15,7 @@ SEQ_RTL := rtl/roustat_seq.sv
 signoff_each = @status=0; for config in $(1); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 SEQ_VVP := build/rtl/roustat_seq.vvp
 
-.PHONY: all rtl gds layout typ test tcltest signoff seq-reset crossings clean
+.PHONY: all rtl gds layout typ test tcltest signoff seq-reset crossings power-netlist clean
 
 all: rtl
 
@@ -65,14 +65,37 @@ build/seq/reset_tb.vvp: $(SEQ_RTL) benches/seq/reset_tb.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $(SEQ_RTL) benches/seq/reset_tb.sv
 
+# SEQUENCER ON KIT CELLS FOR THE POWER BENCH
+# Yosys maps the sequencer onto the typical Liberty of sky130_fd_sc_hd, with the flow's
+# unused cells left out and a buffer on every port-to-port assign, and the gate netlist is
+# written as kit subcircuits with each cell's own pin order.
+SC_HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SC_HD_TT    := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SC_HD_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
+DONT_USE    := -dont_use *lpflow* -dont_use *probe*
+
+power-netlist: build/power/roustat_seq.spice
+
+build/power/roustat_seq_syn.v: $(SEQ_RTL)
+	@mkdir -p $(dir $@)
+	yosys -q -l build/power/synth.log -p "read_verilog -sv $(SEQ_RTL); synth -top roustat_seq -flatten; \
+	  dfflibmap -liberty $(SC_HD_TT) $(DONT_USE); abc -liberty $(SC_HD_TT) $(DONT_USE); \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  setundef -zero; splitnets -ports; opt_clean -purge; insbuf -buf sky130_fd_sc_hd__buf_4 A X; \
+	  tee -o build/power/cells.txt stat -liberty $(SC_HD_TT); write_verilog -noattr -noexpr $@"
+
+build/power/roustat_seq.spice: build/power/roustat_seq_syn.v scripts/gates_to_spice.tcl
+	tclsh scripts/gates_to_spice.tcl $< $(SC_HD_SPICE) $(SC_HD_TT) > $@.tmp
+	mv $@.tmp $@
+
 # CHECKS
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: rtl gds
+signoff: rtl gds power-netlist
 	$(call signoff_each,$(CONFIGS))
 
-test: tcltest rtl gds
+test: tcltest rtl gds power-netlist
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	$(call signoff_each,$(CONFIGS))
