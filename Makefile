@@ -65,6 +65,38 @@ build/seq/reset_tb.vvp: $(SEQ_RTL) benches/seq/reset_tb.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $(SEQ_RTL) benches/seq/reset_tb.sv
 
+# SEQUENCER BENCH AND FLOW
+# The bench builds against the model's nominal parameters. MODEL_DIR can point
+# at another copy of the model while it is worked on.
+VERILATOR  ?= verilator
+MODEL_DIR  ?= model
+SEQ_OBJ    := build/seq/verilator
+SEQ_BENCH  := $(SEQ_OBJ)/Vseq_tb
+SEQ_PARAMS := build/seq/include/roustat_params.svh
+SEQ_FLAGS  := --binary --timing -j 2 --timescale 1ns/1ps -Wno-fatal \
+              -Ibuild/seq/include -I$(MODEL_DIR) --top-module seq_tb
+
+.PHONY: seq flow
+
+seq: $(SEQ_BENCH) build/seq/reset_tb.vvp
+	@tclsh benches/seq/run.tcl $(SEQ_BENCH) build/seq/reset_tb.vvp
+
+$(SEQ_PARAMS): $(MODEL_DIR)/nominal_params.svh
+	@mkdir -p $(dir $@)
+	@echo '`include "nominal_params.svh"' > $@
+
+$(SEQ_BENCH): $(SEQ_RTL) $(MODEL_DIR)/roustat_model.sv $(SEQ_PARAMS) benches/seq/seq_tb.sv
+	@mkdir -p $(SEQ_OBJ)
+	@$(VERILATOR) $(SEQ_FLAGS) --Mdir $(SEQ_OBJ) -o Vseq_tb \
+	  $(SEQ_RTL) $(MODEL_DIR)/roustat_model.sv benches/seq/seq_tb.sv \
+	  > build/seq/verilator.log 2>&1 || (cat build/seq/verilator.log >&2; exit 1)
+
+# The stock OpenROAD flow writes under build/flow; the figures come from its reports
+flow:
+	@mkdir -p build
+	@flow/run.sh > build/flow.log 2>&1 || (tail -40 build/flow.log >&2; exit 1)
+	@tclsh flow/figures.tcl build/flow
+
 # CHECKS
 tcltest:
 	tclsh tests/all.tcl
