@@ -1,0 +1,17 @@
+// Nominal parameter set, written by hand for the sequencer's testbench
+localparam real I_SRC      = 10.0e-9;  // source half on WE at VREF (A)
+localparam real I_SNK      = 10.0e-9;  // sink half on WE at VREF (A)
+localparam real G_SRC      = 0.0;      // source current drop per volt of WE (S)
+localparam real G_SNK      = 0.0;      // sink current rise per volt of WE (S)
+localparam real Q_TO_SRC   = 0.0;      // net charge into WE as the DAC turns to the source (C)
+localparam real Q_TO_SNK   = 0.0;      // net charge into WE as the DAC turns to the sink (C)
+localparam real Q_RESET    = 0.0;      // net charge into WE as the reset opens (C)
+localparam real OTA_GAIN   = 4000.0;   // DC gain (V/V)
+localparam real OTA_OFFSET = 0.0;      // input offset, WE against VREF (V)
+localparam real OTA_GM     = 60.0e-6;  // transconductance (S)
+localparam real VOUT_MIN   = 0.30;     // output range (V)
+localparam real VOUT_MAX   = 1.27;
+localparam real C_INT      = 2.0e-12;  // integrating capacitor (F)
+localparam real I_LEAK     = 0.0;      // leakage into WE with VOUT at VREF (A)
+localparam real G_LEAK     = 0.0;      // leakage change per volt of VOUT (S)
+localparam real CMP_OFFSET = 0.0;      // comparator trip point against VREF (V)
