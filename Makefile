@@ -66,30 +66,35 @@ build/seq/reset_tb.vvp: $(SEQ_RTL) benches/seq/reset_tb.sv
 	$(IVERILOG) -g2012 -o $@ $(SEQ_RTL) benches/seq/reset_tb.sv
 
 # SEQUENCER BENCH AND FLOW
-# The bench builds against the model's nominal parameters. MODEL_DIR can point
-# at another copy of the model while it is worked on.
+# The bench runs in two lanes: the model's nominal parameters, and the same set
+# with the comparator tripping 1 mV above VREF, so that the decision on the reset
+# integrator is a one and a frame can hold 1,024 ones. MODEL_DIR can point at
+# another copy of the model while it is worked on.
 VERILATOR  ?= verilator
 MODEL_DIR  ?= model
-SEQ_OBJ    := build/seq/verilator
-SEQ_BENCH  := $(SEQ_OBJ)/Vseq_tb
-SEQ_PARAMS := build/seq/include/roustat_params.svh
-SEQ_FLAGS  := --binary --timing -j 2 --timescale 1ns/1ps -Wno-fatal \
-              -Ibuild/seq/include -I$(MODEL_DIR) --top-module seq_tb
+SEQ_LANES  := nominal offset
+SEQ_BENCHES := $(SEQ_LANES:%=build/seq/%/obj/Vseq_tb)
+SEQ_SOURCES := $(SEQ_RTL) $(MODEL_DIR)/roustat_model.sv benches/seq/seq_tb.sv
+SEQ_FLAGS  := --binary --timing -j 2 --timescale 1ns/1ps -Wno-fatal --top-module seq_tb
 
 .PHONY: seq flow
 
-seq: $(SEQ_BENCH) build/seq/reset_tb.vvp
-	@tclsh benches/seq/run.tcl $(SEQ_BENCH) build/seq/reset_tb.vvp
+seq: $(SEQ_BENCHES) build/seq/reset_tb.vvp
+	@tclsh benches/seq/run.tcl build/seq/reset_tb.vvp $(SEQ_BENCHES)
 
-$(SEQ_PARAMS): $(MODEL_DIR)/nominal_params.svh
+build/seq/nominal/include/roustat_params.svh: $(MODEL_DIR)/nominal_params.svh
 	@mkdir -p $(dir $@)
 	@echo '`include "nominal_params.svh"' > $@
 
-$(SEQ_BENCH): $(SEQ_RTL) $(MODEL_DIR)/roustat_model.sv $(SEQ_PARAMS) benches/seq/seq_tb.sv
-	@mkdir -p $(SEQ_OBJ)
-	@$(VERILATOR) $(SEQ_FLAGS) --Mdir $(SEQ_OBJ) -o Vseq_tb \
-	  $(SEQ_RTL) $(MODEL_DIR)/roustat_model.sv benches/seq/seq_tb.sv \
-	  > build/seq/verilator.log 2>&1 || (cat build/seq/verilator.log >&2; exit 1)
+build/seq/offset/include/roustat_params.svh: $(MODEL_DIR)/nominal_params.svh
+	@mkdir -p $(dir $@)
+	@sed 's/^\( *localparam real CMP_OFFSET *=\).*;/\1 1.0e-3;/' $< > $@
+	@grep -q 'CMP_OFFSET *= 1.0e-3;' $@ || (echo "no CMP_OFFSET in $<" >&2; rm -f $@; exit 1)
+
+build/seq/%/obj/Vseq_tb: $(SEQ_SOURCES) build/seq/%/include/roustat_params.svh
+	@$(VERILATOR) $(SEQ_FLAGS) -Ibuild/seq/$*/include -I$(MODEL_DIR) \
+	  --Mdir build/seq/$*/obj -o Vseq_tb $(SEQ_SOURCES) \
+	  > build/seq/$*/verilator.log 2>&1 || (cat build/seq/$*/verilator.log >&2; exit 1)
 
 # The stock OpenROAD flow writes under build/flow; the figures come from its reports
 flow:

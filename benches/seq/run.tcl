@@ -1,8 +1,11 @@
-# Runs the sequencer's Verilator bench and its Icarus reset test, and passes
-# on their figures. Either one failing to run, or a figure missing, fails.
-# Usage: tclsh benches/seq/run.tcl BENCH_BINARY RESET_VVP
+# Runs the sequencer's Verilator benches and its Icarus reset test, and passes
+# on their figures. A bench that fails to run, or a figure missing, fails.
+# Usage: tclsh benches/seq/run.tcl RESET_VVP BENCH_BINARY...
+# Each bench binary lies in build/seq/LANE/obj, and its count is printed as
+# failures_LANE, with their sum as failures.
 
-lassign $argv bench reset_vvp
+set reset_vvp [lindex $argv 0]
+set benches [lrange $argv 1 end]
 set vvp [expr {[info exists env(VVP)] ? $env(VVP) : "vvp"}]
 
 proc run_one {label command figure} {
@@ -12,17 +15,37 @@ proc run_one {label command figure} {
     exit 1
   }
   set found {}
+  set others {}
   foreach line [split $output \n] {
-    puts $line
     if {[regexp "^$figure = (\[0-9\]+)\$" [string trim $line] -> value]} {
       lappend found $value
+    } else {
+      lappend others $line
     }
   }
   if {[llength $found] != 1} {
+    puts stderr $output
     puts stderr "$label: printed $figure [llength $found] times, expected once"
     exit 1
   }
+  return [list [lindex $found 0] [join $others \n]]
 }
 
-run_one "Verilator bench" [list $bench] failures
-run_one "Icarus reset test" [list $vvp -n $reset_vvp] unknown_outputs
+if {[llength $benches] == 0} {
+  puts stderr "no Verilator bench given"
+  exit 1
+}
+
+set total 0
+foreach bench $benches {
+  set lane [file tail [file dirname [file dirname $bench]]]
+  lassign [run_one "Verilator bench $lane" [list $bench] failures] count text
+  puts $text
+  puts "failures_$lane = $count"
+  incr total $count
+}
+puts "failures = $total"
+
+lassign [run_one "Icarus reset test" [list $vvp -n $reset_vvp] unknown_outputs] count text
+puts $text
+puts "unknown_outputs = $count"
