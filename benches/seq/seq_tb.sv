@@ -80,6 +80,8 @@ module seq_tb;
                      code, frame_current * 1.0e9, length, ideal));
     if (iin != frame_current)
       fail("test current moved inside the frame");
+    $display("frame %0d: %0d periods at %0.2f nA, code %0d", frames_done + 1, periods,
+             frame_current * 1.0e9, code);
     if (after_reset) frames_after_reset++;
     after_reset = 1'b0;
     frames_done++;
@@ -148,8 +150,6 @@ module seq_tb;
   endtask
 
   initial begin
-    int expected_after_reset;
-
     // POWER-UP
     iin = 9.0e-9;
     #1234;
@@ -175,7 +175,7 @@ module seq_tb;
     wait_frame_end();
     iin = -5.0e-9;
     wait_frame_end();
-    // every decision a one, so the code saturates
+    // beyond full scale, so the code reads 1023
     iin = 10.5e-9;
     wait_frame_end();
     iin = 0.0;
@@ -194,13 +194,11 @@ module seq_tb;
     iin = -9.0e-9;
     wait_periods(37, 7777.0);
     assert_reset("mid-frame, clock high");
-    #(1 * PERIOD + 2222.0) rst_n = 1'b1;
+    #(PERIOD + 4000.0) rst_n = 1'b1;
     wait_frame_end();
 
-    expected_after_reset = 3;
-    if (frames_after_reset != expected_after_reset)
-      fail($sformatf("%0d whole frames after RST_N releases, expected %0d",
-                     frames_after_reset, expected_after_reset));
+    if (frames_after_reset != 3)
+      fail($sformatf("%0d whole frames after RST_N releases, expected 3", frames_after_reset));
     if (frames_done != 11)
       fail($sformatf("%0d whole frames, expected 11", frames_done));
 
