@@ -77,7 +77,7 @@ SEQ_BENCHES := $(SEQ_LANES:%=build/seq/%/obj/Vseq_tb)
 SEQ_SOURCES := $(SEQ_RTL) $(MODEL_DIR)/roustat_model.sv benches/seq/seq_tb.sv
 SEQ_FLAGS  := --binary --timing -j 2 --timescale 1ns/1ps -Wno-fatal --top-module seq_tb
 
-.PHONY: seq flow
+.PHONY: seq flow seq-netlist
 
 seq: $(SEQ_BENCHES) build/seq/reset_tb.vvp
 	@tclsh benches/seq/run.tcl build/seq/reset_tb.vvp $(SEQ_BENCHES)
@@ -101,6 +101,18 @@ flow:
 	@mkdir -p build
 	@flow/run.sh > build/flow.log 2>&1 || (tail -40 build/flow.log >&2; exit 1)
 	@tclsh flow/figures.tcl build/flow
+
+# Synthesis alone, in a folder of its own, so that a flow run never removes the
+# netlist that the power bench reads
+SEQ_NETLIST := build/seq_netlist/results/sky130hd/roustat_seq/base/1_2_yosys.v
+
+seq-netlist: $(SEQ_NETLIST)
+
+$(SEQ_NETLIST): $(SEQ_RTL) flow/config.mk flow/roustat_seq.sdc
+	@rm -rf build/seq_netlist
+	@mkdir -p build
+	@FLOW_WORK=build/seq_netlist flow/run.sh synth > build/seq_netlist.log 2>&1 || (tail -40 build/seq_netlist.log >&2; exit 1)
+	@test -s $@
 
 # CHECKS
 tcltest:

@@ -1,5 +1,6 @@
 #!/bin/sh
-# Runs the stock flow on the sequencer with every file under build/flow.
+# Runs the stock flow on the sequencer, with every file it writes under
+# FLOW_WORK (default build/flow).
 # Usage: flow/run.sh [ORFS target]. With no target the whole flow runs from scratch.
 set -e
 cd "$(dirname "$0")/.."
@@ -8,7 +9,7 @@ export ROOT
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
-work="$ROOT/build/flow"
+work="$ROOT/${FLOW_WORK:-build/flow}"
 if [ $# -eq 0 ]; then
   rm -rf "$work"
   set -- finish
