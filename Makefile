@@ -65,26 +65,66 @@ build/seq/reset_tb.vvp: $(SEQ_RTL) benches/seq/reset_tb.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $(SEQ_RTL) benches/seq/reset_tb.sv
 
+# SEQUENCER BENCH AND FLOW
+# The bench runs in two lanes: the model's nominal parameters, and the same set
+# with the comparator tripping 1 mV above VREF, so that the decision on the reset
+# integrator is a one and a frame can hold 1,024 ones. MODEL_DIR can point at
+# another copy of the model while it is worked on.
+VERILATOR  ?= verilator
+MODEL_DIR  ?= model
+SEQ_LANES  := nominal offset
+SEQ_BENCHES := $(SEQ_LANES:%=build/seq/%/obj/Vseq_tb)
+SEQ_SOURCES := $(SEQ_RTL) $(MODEL_DIR)/roustat_model.sv benches/seq/seq_tb.sv
+SEQ_FLAGS  := --binary --timing -j 2 --timescale 1ns/1ps -Wno-fatal --top-module seq_tb
+
+.PHONY: seq flow seq-netlist
+
+seq: $(SEQ_BENCHES) build/seq/reset_tb.vvp
+	@tclsh benches/seq/run.tcl build/seq/reset_tb.vvp $(SEQ_BENCHES)
+
+build/seq/nominal/include/roustat_params.svh: $(MODEL_DIR)/nominal_params.svh
+	@mkdir -p $(dir $@)
+	@echo '`include "nominal_params.svh"' > $@
+
+build/seq/offset/include/roustat_params.svh: $(MODEL_DIR)/nominal_params.svh
+	@mkdir -p $(dir $@)
+	@sed 's/^\( *localparam real CMP_OFFSET *=\).*;/\1 1.0e-3;/' $< > $@
+	@grep -q 'CMP_OFFSET *= 1.0e-3;' $@ || (echo "no CMP_OFFSET in $<" >&2; rm -f $@; exit 1)
+
+build/seq/%/obj/Vseq_tb: $(SEQ_SOURCES) build/seq/%/include/roustat_params.svh
+	@$(VERILATOR) $(SEQ_FLAGS) -Ibuild/seq/$*/include -I$(MODEL_DIR) \
+	  --Mdir build/seq/$*/obj -o Vseq_tb $(SEQ_SOURCES) \
+	  > build/seq/$*/verilator.log 2>&1 || (cat build/seq/$*/verilator.log >&2; exit 1)
+
+# The stock OpenROAD flow writes under build/flow; the figures come from its reports
+flow:
+	@mkdir -p build
+	@flow/run.sh > build/flow.log 2>&1 || (tail -40 build/flow.log >&2; exit 1)
+	@tclsh flow/figures.tcl build/flow
+
+# Synthesis alone, in a folder of its own, so that a flow run never removes the
+# netlist that the power bench reads
+SEQ_NETLIST := build/seq_netlist/results/sky130hd/roustat_seq/base/1_2_yosys.v
+
+seq-netlist: $(SEQ_NETLIST)
+
+$(SEQ_NETLIST): $(SEQ_RTL) flow/config.mk flow/roustat_seq.sdc
+	@rm -rf build/seq_netlist
+	@mkdir -p build
+	@FLOW_WORK=build/seq_netlist flow/run.sh synth > build/seq_netlist.log 2>&1 || (tail -40 build/seq_netlist.log >&2; exit 1)
+	@test -s $@
+
 # SEQUENCER ON KIT CELLS FOR THE POWER BENCH
-# Yosys maps the sequencer onto the typical Liberty of sky130_fd_sc_hd, with the flow's
-# unused cells left out and a buffer on every port-to-port assign, and the gate netlist is
-# written as kit subcircuits with each cell's own pin order.
+# The flow's synthesized netlist is written as kit subcircuits with each cell's pins in
+# the order of its own .subckt line, because Yosys knows the cells from Liberty alone.
 SC_HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_TT    := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SC_HD_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
-DONT_USE    := -dont_use *lpflow* -dont_use *probe*
 
 power-netlist: build/power/roustat_seq.spice
 
-build/power/roustat_seq_syn.v: $(SEQ_RTL)
+build/power/roustat_seq.spice: $(SEQ_NETLIST) scripts/gates_to_spice.tcl
 	@mkdir -p $(dir $@)
-	yosys -q -l build/power/synth.log -p "read_verilog -sv $(SEQ_RTL); synth -top roustat_seq -flatten; \
-	  dfflibmap -liberty $(SC_HD_TT) $(DONT_USE); abc -liberty $(SC_HD_TT) $(DONT_USE); \
-	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
-	  setundef -zero; splitnets -ports; opt_clean -purge; insbuf -buf sky130_fd_sc_hd__buf_4 A X; \
-	  tee -o build/power/cells.txt stat -liberty $(SC_HD_TT); write_verilog -noattr -noexpr $@"
-
-build/power/roustat_seq.spice: build/power/roustat_seq_syn.v scripts/gates_to_spice.tcl
 	tclsh scripts/gates_to_spice.tcl $< $(SC_HD_SPICE) $(SC_HD_TT) > $@.tmp
 	mv $@.tmp $@
 

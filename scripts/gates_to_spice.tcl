@@ -70,13 +70,22 @@ proc read_netlist {path} {
     close $file
     regsub -all {/\*.*?\*/} $text {} text
     regsub -all {//[^\n]*} $text {} text
+    regsub -all {\(\*.*?\*\)} $text {} text
 
     if {![regexp {module\s+(\S+)\s*\(([^;]*)\);} $text -> module ports]} {
         fail "no module header in $path"
     }
+    # Vector ports are written bit by bit, lowest bit first
     set port_list {}
     foreach port [split $ports ,] {
-        lappend port_list [net_name $port]
+        set port [net_name $port]
+        if {[regexp "(?:input|output|inout)\\s+\\\[(\\d+):(\\d+)\\\]\\s+$port\\s*;" $text -> high low]} {
+            for {set bit [expr {min($high, $low)}]} {$bit <= max($high, $low)} {incr bit} {
+                lappend port_list ${port}_$bit
+            }
+        } else {
+            lappend port_list $port
+        }
     }
 
     set instances {}
