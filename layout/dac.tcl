@@ -106,6 +106,22 @@ proc drop {net x y {from m1}} {
     lappend drops [list $net $x $y]
 }
 
+# WE and the common nodes of the steering pairs stay out of the channel.  Each of
+# their terminals rises on metal 2 to a metal-3 strap above the rows, away from
+# every switch drive, because a drive coupled to a common node leaves about 1 fC
+# in WE for each femtofarad at every transition.
+set local {pcom ncom we}
+set risers {}
+proc terminal {net x y} {
+    global local risers
+    if {$net in $local} {
+        via1 $x $y
+        dict lappend risers $net [list $x $y]
+    } else {
+        drop $net $x $y
+    }
+}
+
 # Tie strip of the well or substrate along x1..x2, bottom edge at y
 proc tap {kind x1 x2 y} {
     if {$kind eq "n"} {
@@ -322,9 +338,9 @@ proc small {type x y w l sdl gnet sdr {reach {0.6 0.6}}} {
     set gy [lindex [dict get $dev grows] 0]
     set yg [expr {$gy - 0.6}]
     wire metal1 $x [expr {$gy + 0.05}] $x [expr {$yg - 0.16}] 0.23
-    drop $sdl $xa $yy
+    terminal $sdl $xa $yy
     drop $gnet $x $yg
-    drop $sdr $xb $yy
+    terminal $sdr $xb $yy
     return [list [expr {$xb + 0.6}] [expr {$yy + $w / 2.0 + 0.2}]]
 }
 
@@ -417,14 +433,33 @@ lassign [small_row $xgroup $ydev {
 }] x tops
 lassign [chain sky130_fd_pr__nfet_01v8 0.5 20 10 1 [expr {$x + 1.5}] $ydev vss vcn] x top
 lappend tops $top
-set ytap [tap p $xgroup $x [expr {[tcl::mathfunc::max {*}$tops] + 0.6}]]
-drop vss [expr {$x - 0.4}] $ytap
+set ytapn [tap p $xgroup $x [expr {[tcl::mathfunc::max {*}$tops] + 0.6}]]
+drop vss [expr {$x - 0.4}] $ytapn
 set xmax [expr {$x + 2.0}]
 
+# STRAPS ABOVE THE ROWS
+set ystrap [expr {max($ytap, $ytapn) + 1.2}]
+dict for {net points} $risers {
+    set xs {}
+    foreach p $points {
+        lassign $p xr yr
+        wire metal2 $xr $yr $xr $ystrap
+        via2 $xr $ystrap
+        lappend xs $xr
+    }
+    set xs [lsort -real $xs]
+    set x0 [expr {[lindex $xs 0] - 0.2}]
+    wire metal3 $x0 $ystrap [expr {[lindex $xs end] + 0.2}] $ystrap 0.4
+    if {$net eq "we"} {
+        box [g $x0]um [g [expr {$ystrap - 0.15}]]um [g [expr {$x0 + 0.2}]]um [g [expr {$ystrap + 0.15}]]um
+        label we c metal3
+    }
+}
+
 # CHANNEL
-# one metal-3 bus a net, bottom to top; WE lies next to the devices and far
-# from the switch drives
-set order {nmid nsnk vcp nmidd vss vcn snk src snkp snkn srcp srcn ncom pcom pmid psrc pref vdd iref dump we}
+# One metal-3 bus a net, bottom to top.  The switch drives lie between the VDD
+# and VSS buses, which keep them off the bias buses below.
+set order {nmid nsnk vcp nmidd vcn psrc pmid pref iref vdd snk src snkp snkn srcp srcn vss dump}
 set bus {}
 set k 0
 foreach net $order {
