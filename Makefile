@@ -15,7 +15,7 @@ SEQ_RTL := rtl/roustat_seq.sv
 signoff_each = @status=0; for config in $(1); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 SEQ_VVP := build/rtl/roustat_seq.vvp
 
-.PHONY: all rtl gds layout typ test tcltest signoff seq-reset crossings power-netlist clean
+.PHONY: all rtl gds layout typ test tcltest signoff seq-reset crossings power-netlist dac-merged clean
 
 all: rtl
 
@@ -37,12 +37,24 @@ $(GDS): | build/layout
 build/layout:
 	mkdir -p $@
 
+# MERGED DAC NETLIST
+# Magic's netlist of the DAC keeps every drawn finger and dummy. The merged one, which
+# the dac cell's extracted key names, drops the dummies and joins parallel fingers with
+# m and mult. An empty dac_extracted makes signoff write Magic's own netlist to merge.
+DAC_MERGED := build/extracted/dac_merged.spice
+
+dac-merged: $(DAC_MERGED)
+
+$(DAC_MERGED): build/layout/dac.gds circuits/dac.spice signoff/dac.toml scripts/merge_extracted.tcl
+	$(SIGNOFF) extract -D dac_extracted= --out build/extracted/log signoff/dac.toml dac
+	tclsh scripts/merge_extracted.tcl build/extracted/dac.spice $@ vdd vss
+
 # DRC, LVS, extraction and each drawn block's own row
-layout: gds rtl
+layout: gds rtl $(DAC_MERGED)
 	$(call signoff_each,$(DRAWN:%=signoff/%.toml))
 
 # TYPICAL CONVERSION
-typ: rtl gds
+typ: rtl gds $(DAC_MERGED)
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt
 
 # CROSSINGS
@@ -52,7 +64,7 @@ typ: rtl gds
 CROSSING_CORNERS := ss_0c_1v62_rclow,ff_70c_1v62_rchigh,sf_0c_1v62,fs_70c_1v62
 CROSSING_BENCHES := ota_block integrator_block dac_block comparator_block bias_block pm noise mismatch zero conv9
 
-crossings: rtl gds
+crossings: rtl gds $(DAC_MERGED)
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
 	$(SIGNOFF) sim benches/crossings.toml conv9 --corner ss_cold,ff_hot --at conv_reltol=1e-4 --out build/reltol
 	tclsh scripts/crossings_table.tcl build/crossings build/reltol > doc/crossings.md
@@ -132,10 +144,10 @@ build/power/roustat_seq.spice: $(SEQ_NETLIST) scripts/gates_to_spice.tcl
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: rtl gds power-netlist
+signoff: rtl gds power-netlist $(DAC_MERGED)
 	$(call signoff_each,$(CONFIGS))
 
-test: tcltest rtl gds power-netlist
+test: tcltest rtl gds power-netlist $(DAC_MERGED)
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	$(call signoff_each,$(CONFIGS))

@@ -1,0 +1,6 @@
+* a device line cut short in its last parameter
+.subckt cell vss a y
+X0 y a vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=1
+X1 y a vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=
+C0 y vss 1e-15
+.ends
