@@ -33,8 +33,10 @@ cover does not exist yet.
      - The code extraction refuses any frame that does not hold exactly N DAC periods, and
        checks its count against the sequencer's own code. It caught a bench fault of this kind
        (a clock edge counted twice through a two-threshold bridge), which is mended. The
-       sequencer's self-checking bench with its falling-edge assertions is not built yet and
-       is listed as open.
+       sequencer's self-checking bench (sequencer_bench row) checks that every frame holds
+       exactly N DAC periods, that RST, SRC and SNK move only at falling edges, and that the
+       first decision comes from the reset period. The planted fault of one DAC period too many
+       is caught by it.
    * - R3
      - The double layer discharges with tau = Cdl (1 + gm R) / gm, 3.5 us at gm = 40 uS, so a
        quarter of each step is still on it at the strobe.
@@ -59,7 +61,10 @@ cover does not exist yet.
      - The Icarus reset test checks RST = 1 and SRC = SNK = 0 while RST_N is low, from power-up
        and in mid-frame. The reset_mid bench pulls RST_N low in mid-conversion and reads the
        next frame's code, run at tt outside CI (figure in the datasheet). The conversion
-       benches start with the reset closed at their operating point.
+       benches start with the reset closed at their operating point. The sequencer's
+       self-checking bench pulls RST_N low twice in mid-frame, once with the clock high and once
+       with it low, and checks that the DAC parks at once and that the next frames read the
+       right codes.
    * - R6
      - At +10 nA with the sink half 0.8% low and -5 mV of OTA offset, VOUT reaches its floor in
        about 150 cycles while the code reads 1023, and nothing shows it.
@@ -96,7 +101,9 @@ cover does not exist yet.
      - minor
      - The power figure includes the sequencer from a transistor-level run of its synthesized
        netlist inside the same bench.
-     - The power row stays open until the flow exists.
+     - The power bench runs the whole IP at tt with the flow's synthesized netlist of the
+       sequencer on kit-cell transistors, over the reset period and 40 DAC periods. Its post
+       script fails the run unless the gate-level frame opens the reset at the RTL's edge.
 
 Second review
 -------------
@@ -129,7 +136,9 @@ by one reviewer, who worked concrete cases through them. Four faults were found.
      - The agreement row shares conv5's run, no planted fault reruns a conversion, and the
        merged stacks bring a conversion from 11 min 34 s to 4 min 52 s at tt.
      - The typ bench timed before and after the merge (doc/failures/conversion-simulation-time.md),
-       and the CI run's wall and CPU time with the estimate for 2 cores (doc/ci_time.md).
+       and the CI run's wall and CPU time with the estimate for 2 cores (doc/ci_time.md). The
+       drawn DAC's extraction (727 devices) is merged back to the schematic's 247 before
+       simulation (doc/failures/dac-extracted-device-count.md).
    * - S3
      - A bench of the OTA and Cint alone needs an ideal source in place of the DAC and leaves out
        the half-period DAC delay and the comparator offset, so it reads about 156 mV of margin
