@@ -1,29 +1,37 @@
 // Conversions of the model over a list of test currents, several lanes side by side.
 `timescale 1ns / 1ps
 
-module conv_tb;
+module conv_tb #(
+    parameter real C_DL = 100.0e-12,     // a few fF take the double layer's lag out
+    parameter real R_CT = 100.0e6
+);
 
   `include "roustat_params.svh"
 
-  localparam int LANES = 16;
+  localparam int LANES = 16;            // lanes built; +lanes=N uses the first N
   localparam realtime HALF = 5000.0;     // 100 kHz clock
   localparam realtime RELEASE = 22000.0; // RST_N high, as in the conversion decks
   localparam realtime SWAP = 2000.0;     // next current, after the reset closes
 
-  logic clk = 1'b0;
+  // The clock rises at 0, like the conversion decks' clock source
+  logic clk = 1'b1;
   logic rst_n = 1'b0;
   logic osr = 1'b0;
   real  currents[$];
+  int   used = LANES;
   int   finished = 0;
 
   always #HALF clk = ~clk;
 
   initial begin
     string path;
-    int handle, count;
+    int handle;
     real value;
     if (!$value$plusargs("currents=%s", path)) $fatal(1, "conv_tb: no +currents=FILE");
     osr = $test$plusargs("long");
+    if ($value$plusargs("lanes=%d", used) && (used < 1 || used > LANES)) begin
+      $fatal(1, "conv_tb: +lanes=%0d outside 1 to %0d", used, LANES);
+    end
     handle = $fopen(path, "r");
     if (handle == 0) $fatal(1, "conv_tb: cannot read %s", path);
     while ($fscanf(handle, "%f", value) == 1) currents.push_back(value);
@@ -42,32 +50,32 @@ module conv_tb;
     int   index = lane;
     real  vout_low = 10.0, vout_high = -10.0, we_error = 0.0;
 
-    roustat_model model (
+    roustat_model #(.C_DL(C_DL), .R_CT(R_CT)) model (
         .clk, .rst_n, .osr, .iin,
         .phi1, .rst, .src, .snk, .comp, .code, .valid, .bitstream, .vout, .we
     );
 
     initial begin
       #1;
-      if (index < currents.size()) iin = currents[index];
+      if (lane < used && index < currents.size()) iin = currents[index];
       else finished++;
     end
 
     // excursion over the integration window
-    always @(posedge clk) if (!rst) begin
+    always @(vout or we) if (!rst) begin
       if (vout < vout_low) vout_low = vout;
       if (vout > vout_high) vout_high = vout;
       if ((we - 0.6) * (we - 0.6) > we_error * we_error) we_error = we - 0.6;
     end
 
-    always @(posedge valid) if (index < currents.size()) begin
+    always @(posedge valid) if (lane < used && index < currents.size()) begin
       $display("%0d %.6e %0d %.4f %.4f %.3f %0d", index, currents[index], code,
                vout_low, vout_high, we_error * 1.0e3,
                (vout_low <= VOUT_MIN + 1.0e-6 || vout_high >= VOUT_MAX - 1.0e-6));
       vout_low = 10.0;
       vout_high = -10.0;
       we_error = 0.0;
-      index += LANES;
+      index += used;
       if (index < currents.size()) begin
         #SWAP iin = currents[index];
       end else begin

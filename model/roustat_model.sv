@@ -1,7 +1,12 @@
 // Real-number model of the Roustat loop around the sequencer, on the sequencer's own frame.
 `timescale 1ns / 1ps
 
-module roustat_model (
+module roustat_model #(
+    // Randles cell of the benches
+    parameter real R_CELL = 10.0e3,      // WE to double layer
+    parameter real C_DL = 100.0e-12,     // double layer
+    parameter real R_CT = 100.0e6        // charge-transfer path, double layer to VREF
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       osr,
@@ -22,16 +27,14 @@ module roustat_model (
 
   `include "roustat_params.svh"
 
-  // BENCH
   localparam real VREF = 0.6;
-  localparam real R_CELL = 10.0e3;     // WE to double layer
-  localparam real C_DL = 100.0e-12;    // double layer
-  localparam real R_CT = 100.0e6;      // charge-transfer path, double layer to VREF
 
   roustat_seq seq (
       .clk, .rst_n, .osr, .comp,
       .phi1, .rst, .src, .snk, .code, .valid, .bitstream
   );
+
+  wire closed = rst || !rst_n;
 
   // STATE
   // Potentials are held against VREF. q_int is the charge on Cint's WE plate, so
@@ -147,16 +150,18 @@ module roustat_model (
   // SEQUENCER OUTPUTS AND INPUT CURRENT
   // The interval up to a change is taken with the old values, then the charge
   // of the change goes onto the double layer.
-  always @(rst or src or snk) begin
+  // RST_N low closes the reset and parks the DAC on the circuit before the
+  // sequencer's first clock edge, so it is taken as the reset here too.
+  always @(rst or src or snk or rst_n) begin
     advance();
-    if (reset_on && !rst) v_dl = v_dl + Q_RESET / C_DL;
-    if (!rst && (src != source_on || snk != sink_on)) begin
+    if (reset_on && !closed) v_dl = v_dl + Q_RESET / C_DL;
+    if (!closed && (src != source_on || snk != sink_on)) begin
       if (src && !source_on) v_dl = v_dl + Q_TO_SRC / C_DL;
       if (snk && !sink_on) v_dl = v_dl + Q_TO_SNK / C_DL;
     end
-    reset_on = rst;
-    source_on = src;
-    sink_on = snk;
+    reset_on = closed;
+    source_on = src && !closed;
+    sink_on = snk && !closed;
     publish();
   end
 

@@ -1,0 +1,276 @@
+# Usage: tclsh scripts/model.tcl COMMAND ...
+#   inl                                 characterise at the corner, INL of the 1,024-cycle sweep
+#   conv5 ?-codes POSITIVE NEGATIVE?    transistor conversions at +5 nA and -5 nA, then the model's
+#   table PARAMS TABLE ?-cycles N? ?-currents NA ...? ?-sweep FROM_NA TO_NA STEPS_PER_LSB?
+# inl and conv5 are command benches and work in SIGNOFF_DIR.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here characterise.tcl]
+source [file join $here inl.tcl]
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable lsb_a [expr {20e-9 / 1024}]
+    variable lanes 16
+}
+
+# BUILD AND RUN
+# The parameters are compile-time constants, so each parameter file gets its own build.
+proc model::build {params dir} {
+    variable root
+    file mkdir [file join $dir include]
+    file copy -force $params [file join $dir include roustat_params.svh]
+    set log [file join $dir verilator.log]
+    set command [list verilator --binary --timing -O3 -Wno-fatal \
+        -I[file join $dir include] --top-module conv_tb -Mdir [file join $dir obj] \
+        [file join $root model conv_tb.sv] [file join $root model roustat_model.sv] \
+        [file join $root rtl roustat_seq.sv]]
+    if {[catch {exec {*}$command > $log 2>@1} message]} {
+        error "Verilator build failed ($message), see $log"
+    }
+    set binary [file join $dir obj Vconv_tb]
+    if {![file executable $binary]} {
+        error "Verilator left no $binary, see $log"
+    }
+    return $binary
+}
+
+# Returns one row {current_a code vout_low_v vout_high_v we_error_mv clamped} a current.
+proc model::run {binary currents cycles {lanes 16}} {
+    set dir [file dirname [file dirname $binary]]
+    set list [file join $dir currents.txt]
+    set handle [open $list w]
+    foreach current $currents {
+        puts $handle [format %.9e $current]
+    }
+    close $handle
+    switch -- $cycles {
+        256  {set length {}}
+        1024 {set length +long}
+        default {error "the sequencer converts 256 or 1024 cycles, not $cycles"}
+    }
+    if {[catch {exec $binary +currents=$list +lanes=$lanes {*}$length 2>@1} output]} {
+        error "model run failed: $output"
+    }
+    set rows [dict create]
+    foreach line [split $output "\n"] {
+        if {[string match "- *" $line] || [string trim $line] eq ""} continue
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != 7 || ![string is integer -strict [lindex $values 0]]} {
+            error "model run: unexpected line '$line'"
+        }
+        dict set rows [lindex $values 0] [lrange $values 1 end]
+    }
+    set table {}
+    for {set index 0} {$index < [llength $currents]} {incr index} {
+        if {![dict exists $rows $index]} {
+            error "model run: no code for current [lindex $currents $index] A"
+        }
+        lappend table [dict get $rows $index]
+    }
+    return $table
+}
+
+proc model::sweep_currents {from_na to_na steps_per_lsb} {
+    variable lsb_a
+    set step [expr {$lsb_a / $steps_per_lsb}]
+    set from [expr {$from_na * 1e-9}]
+    set to [expr {$to_na * 1e-9}]
+    set currents {}
+    for {set k 0} {$from + $k * $step <= $to * (1 + 1e-12)} {incr k} {
+        lappend currents [expr {$from + $k * $step}]
+    }
+    return $currents
+}
+
+proc model::write_table {path rows} {
+    set handle [open $path w]
+    puts $handle [join $inl::columns " "]
+    foreach row $rows {
+        puts $handle [join $row " "]
+    }
+    close $handle
+}
+
+# CHARACTERISATION
+# One run of the block decks gives both parameter files: as measured and with the
+# DAC's steering charge set to zero.
+proc model::characterise {dir} {
+    global env
+    set figures [characterise::run_all]
+    dict for {name value} $figures {
+        puts "$name = $value"
+    }
+    set measured [file join $dir params roustat_params.svh]
+    set no_charge [file join $dir params_no_charge roustat_params.svh]
+    characterise::write_params $measured [characterise::parameters $figures] $env(SIGNOFF_CORNER)
+    characterise::write_params $no_charge [characterise::parameters $figures 1] $env(SIGNOFF_CORNER)
+    return [list $measured $no_charge]
+}
+
+# BENCHES
+proc model::inl_bench {} {
+    global env
+    set dir $env(SIGNOFF_DIR)
+    lassign [characterise $dir] measured no_charge
+    set currents [sweep_currents -9 9 8]
+
+    set rows [run [build $measured [file join $dir build]] $currents 1024]
+    write_table [file join $dir inl_table.txt] $rows
+    set result [inl::analyse $rows]
+    puts "inl_lsb = [format %.4f [expr {abs([dict get $result inl])}]]"
+    puts "inl_code = [dict get $result inl_code]"
+    puts "dnl_lsb = [format %.4f [dict get $result dnl]]"
+    puts "missing_codes = [llength [dict get $result missing]]"
+    puts "falling_steps = [llength [dict get $result falls]]"
+
+    set rows [run [build $no_charge [file join $dir build_no_charge]] $currents 1024]
+    write_table [file join $dir inl_table_no_charge.txt] $rows
+    set result [inl::analyse $rows]
+    puts "inl_no_charge_lsb = [format %.4f [expr {abs([dict get $result inl])}]]"
+}
+
+proc model::conv5_bench {arguments} {
+    global env
+    variable root
+    set dir $env(SIGNOFF_DIR)
+    set currents_na {5 -5}
+    if {[lindex $arguments 0] eq "-codes"} {
+        set codes [lrange $arguments 1 2]
+        if {[llength $codes] != 2} {
+            error "-codes takes the transistor codes at +5 nA and -5 nA"
+        }
+    } elseif {[llength $arguments]} {
+        error "usage: model.tcl conv5 ?-codes POSITIVE NEGATIVE?"
+    } else {
+        set codes [transistor_conversion $dir $currents_na]
+    }
+
+    lassign [characterise $dir] measured
+    set rows [run [build $measured [file join $dir build]] \
+        [lmap current $currents_na {expr {$current * 1e-9}}] 256 1]
+    foreach row $rows code $codes {
+        puts "model_code = [lindex $row 1]"
+        puts "code_difference = [expr {[lindex $row 1] - $code}]"
+    }
+}
+
+# TRANSISTOR CONVERSION
+# The conversion deck with its $ROOT includes written out, run on the corner's header
+# and netlist, then read by the same post-processing as the plain deck.
+proc model::transistor_conversion {dir currents_na} {
+    global env
+    variable root
+    characterise::spiceinit $dir
+    set text [expand_includes [file join $root benches conv5.sp]]
+    set lines [split $text "\n"]
+    set deck [join [concat [lrange $lines 0 0] \
+        [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"] \
+        [lrange $lines 1 end]] "\n"]
+    set path [file join $dir conv5.sp]
+    set handle [open $path w]
+    puts -nonewline $handle $deck
+    close $handle
+
+    set log [file join $dir conv5.log]
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $path > $log 2>@1} message]
+    cd $here
+    if {$status} {
+        error "conversion deck failed ($message), see $log"
+    }
+    set handle [open $log r]
+    set output [read $handle]
+    close $handle
+    foreach line [split $output "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)\y} $line]} {
+            error "conversion deck: $line (see $log)"
+        }
+        if {[regexp {^core_power_uw = (\S+)$} $line -> power]} {
+            puts "core_power_uw = $power"
+        }
+    }
+
+    if {[catch {exec tclsh [file join $root scripts conv_post.tcl] {*}$currents_na 2>@1} output]} {
+        error "conv_post: $output"
+    }
+    puts $output
+    set codes [regexp -all -inline -line {^code = (\d+)$} $output]
+    set codes [lmap {line code} $codes {set code}]
+    if {[llength $codes] != [llength $currents_na]} {
+        error "conv_post printed [llength $codes] codes for [llength $currents_na] currents"
+    }
+    return $codes
+}
+
+proc model::expand_includes {path} {
+    global env
+    variable root
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split [string trimright $text "\n"] "\n"] {
+        if {[regexp {^\.include\s+\$ROOT/(\S+)} $line -> relative]} {
+            lappend lines [expand_includes [file join $root $relative]]
+            continue
+        }
+        lappend lines [string map [list {$ROOT} $root {$PDK_ROOT} $env(PDK_ROOT)] $line]
+    }
+    return [join $lines "\n"]
+}
+
+# TABLES OUTSIDE SIGNOFF
+proc model::table_command {arguments} {
+    set arguments [lassign $arguments params table]
+    if {$params eq "" || $table eq ""} {
+        error "usage: model.tcl table PARAMS TABLE ?-cycles N? ?-currents NA ...? ?-sweep FROM TO STEPS?"
+    }
+    set cycles 1024
+    set currents {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        switch -- $word {
+            -cycles {set arguments [lassign $arguments cycles]}
+            -sweep {
+                set arguments [lassign $arguments from to steps]
+                set currents [concat $currents [sweep_currents $from $to $steps]]
+            }
+            -currents {
+                while {[llength $arguments] && [string is double -strict [lindex $arguments 0]]} {
+                    set arguments [lassign $arguments current]
+                    lappend currents [expr {$current * 1e-9}]
+                }
+            }
+            default {error "unknown option $word"}
+        }
+    }
+    if {![llength $currents]} {
+        error "no currents given"
+    }
+    set dir [file join [file dirname $table] [file rootname [file tail $table]]_build]
+    set rows [run [build $params $dir] $currents $cycles]
+    write_table $table $rows
+    return $rows
+}
+
+proc model::main {arguments} {
+    set arguments [lassign $arguments command]
+    switch -- $command {
+        inl   {inl_bench}
+        conv5 {conv5_bench $arguments}
+        table {
+            foreach row [table_command $arguments] {
+                lassign $row current code
+                puts "[format %.4f [expr {$current * 1e9}]] nA: code $code"
+            }
+        }
+        default {error "usage: model.tcl inl | conv5 ?-codes P N? | table PARAMS TABLE ..."}
+    }
+}
+
+if {[catch {model::main $argv} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
