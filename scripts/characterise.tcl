@@ -31,6 +31,9 @@ namespace eval characterise {
 # Only whole lines "name = value" count. A value that is not a finite number, or an
 # expected name that is missing, fails.
 proc characterise::figures {text names source} {
+    if {[string index $text end] ne "\n"} {
+        error "$source: ends inside a line, the log is cut short"
+    }
     set found [dict create]
     foreach line [split $text "\n"] {
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} continue
@@ -66,14 +69,13 @@ proc characterise::parameters {figures {no_charge 0}} {
     variable leak_low_v
     variable leak_high_v
     dict with figures {}
-    set charge [expr {$no_charge ? 0.0 : 1.0}]
     return [list \
         [list I_SRC [expr {$i_src_na * 1e-9}] "source half on WE at VREF (A)"] \
         [list I_SNK [expr {$i_snk_na * 1e-9}] "sink half on WE at VREF (A)"] \
         [list G_SRC [expr {$g_src_ps * 1e-12}] "source current drop per volt of WE (S)"] \
         [list G_SNK [expr {$g_snk_ps * 1e-12}] "sink current rise per volt of WE (S)"] \
-        [list Q_TO_SRC [expr {$charge * $q_to_src_fc * 1e-15}] "net charge into WE as the DAC turns to the source (C)"] \
-        [list Q_TO_SNK [expr {$charge * $q_to_snk_fc * 1e-15}] "net charge into WE as the DAC turns to the sink (C)"] \
+        [list Q_TO_SRC [expr {$no_charge ? 0.0 : $q_to_src_fc * 1e-15}] "net charge into WE as the DAC turns to the source (C)"] \
+        [list Q_TO_SNK [expr {$no_charge ? 0.0 : $q_to_snk_fc * 1e-15}] "net charge into WE as the DAC turns to the sink (C)"] \
         [list Q_RESET [expr {$reset_charge_fc * 1e-15}] "net charge into WE as the reset opens (C)"] \
         [list OTA_GAIN [expr {pow(10.0, $dc_gain_db / 20.0)}] "DC gain (V/V)"] \
         [list OTA_OFFSET [expr {$ota_offset_mv * 1e-3}] "input offset, WE against VREF (V)"] \

@@ -270,7 +270,9 @@ proc model::main {arguments} {
     }
 }
 
-if {[catch {model::main $argv} message]} {
-    puts stderr "model: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main $argv} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
 }
