@@ -15,7 +15,7 @@ SEQ_RTL := rtl/roustat_seq.sv
 signoff_each = @status=0; for config in $(1); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 SEQ_VVP := build/rtl/roustat_seq.vvp
 
-.PHONY: all rtl gds layout typ test tcltest signoff seq-reset crossings clean
+.PHONY: all rtl gds layout typ test tcltest signoff seq-reset crossings clean model sweep
 
 all: rtl
 
@@ -64,6 +64,38 @@ seq-reset: build/seq/reset_tb.vvp
 build/seq/reset_tb.vvp: $(SEQ_RTL) benches/seq/reset_tb.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $(SEQ_RTL) benches/seq/reset_tb.sv
+
+# REAL-NUMBER MODEL
+# make model characterises the blocks at tt through signoff and prints the model's
+# 1,024-cycle codes at a few currents. make sweep does the same at three corners over
+# +-10.5 nA in eighth-LSB steps and writes doc/sweep.md and doc/plots/inl.png.
+MODEL_CURRENTS := -10.5 -9 -5 0 5 9 10.5
+SWEEP_CORNERS  := tt ss_cold ff_hot
+MODEL_VENV     := build/venv
+
+model: gds
+	$(SIGNOFF) sim $(CONFIG) model_params --corner tt --out build/model/sim
+	cat build/model/sim/spec/model_params/tt/roustat_params.svh
+	tclsh scripts/model.tcl table build/model/sim/spec/model_params/tt/roustat_params.svh \
+		build/model/codes_tt.txt -cycles 1024 -currents $(MODEL_CURRENTS)
+
+sweep: gds $(MODEL_VENV)/bin/python
+	@for corner in $(SWEEP_CORNERS); do \
+		params=build/sweep/sim_$$corner/spec/model_params/$$corner; \
+		$(SIGNOFF) sim $(CONFIG) model_params --corner $$corner --out build/sweep/sim_$$corner || exit 1; \
+		tclsh scripts/model.tcl table $$params/roustat_params.svh build/sweep/codes_$$corner.txt \
+			-cycles 1024 -sweep -10.5 10.5 8 > /dev/null || exit 1; \
+		tclsh scripts/model.tcl table $$params/roustat_params_no_charge.svh \
+			build/sweep/codes_$${corner}_no_charge.txt -cycles 1024 -sweep -9 9 8 > /dev/null || exit 1; \
+	done
+	tclsh scripts/sweep_summary.tcl build/sweep $(SWEEP_CORNERS) > build/sweep/sweep.md
+	mv build/sweep/sweep.md doc/sweep.md
+	$(MODEL_VENV)/bin/python scripts/plot_inl.py build/sweep doc/plots/inl.png $(SWEEP_CORNERS)
+
+# matplotlib from PyPI, for the plot alone
+$(MODEL_VENV)/bin/python:
+	python3 -m venv $(MODEL_VENV)
+	$(MODEL_VENV)/bin/pip install --quiet matplotlib
 
 # CHECKS
 tcltest:

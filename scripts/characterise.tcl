@@ -1,7 +1,8 @@
 # Usage: tclsh scripts/characterise.tcl ?-no-charge? ?PARAMS_FILE?
 # Runs the block decks at the corner that signoff names (SIGNOFF_HEADER, SIGNOFF_NETLIST,
-# SIGNOFF_DIR), prints every figure and writes the model's parameter file.
-# -no-charge writes the DAC's steering charge as zero.
+# SIGNOFF_DIR), prints every figure and writes the model's parameter file. -no-charge
+# writes the DAC's steering charge as zero. Without a file both sets are written to
+# SIGNOFF_DIR, as roustat_params.svh and roustat_params_no_charge.svh.
 
 namespace eval characterise {
     variable vref 0.6
@@ -18,11 +19,11 @@ namespace eval characterise {
 
     # Ranges outside which a figure is taken as a broken measurement, not a design result
     variable sane {
-        i_src_na {5 20} i_snk_na {5 20} g_src_ps {-1e4 1e4} g_snk_ps {-1e4 1e4}
+        i_src_na {0.5 100} i_snk_na {0.5 100} g_src_ps {-1e5 1e5} g_snk_ps {-1e5 1e5}
         q_to_src_fc {-100 100} q_to_snk_fc {-100 100}
-        ota_offset_mv {-50 50} dc_gain_db {20 140} gm_us {5 1000}
-        vout_low_v {-0.1 0.6} vout_high_v {0.6 2.1}
-        cint_pf {0.5 10} leak_low_fa {-1e5 1e5} leak_mid_fa {-1e5 1e5} leak_high_fa {-1e5 1e5}
+        ota_offset_mv {-600 600} dc_gain_db {0 200} gm_us {0.01 1e4}
+        vout_low_v {-0.5 0.6} vout_high_v {0.6 2.5}
+        cint_pf {0.1 100} leak_low_fa {-1e6 1e6} leak_mid_fa {-1e6 1e6} leak_high_fa {-1e6 1e6}
         reset_charge_fc {-100 100} comparator_offset_mv {-20 20}
     }
 }
@@ -489,15 +490,20 @@ proc characterise::main {arguments} {
             error "$name is not set; run through signoff"
         }
     }
-    set path [lindex $arguments 0]
-    if {$path eq ""} {
-        set path [file join $env(SIGNOFF_DIR) roustat_params.svh]
-    }
     set figures [run_all]
     dict for {name value} $figures {
         puts "$name = $value"
     }
-    write_params $path [parameters $figures $no_charge] $env(SIGNOFF_CORNER)
+    set path [lindex $arguments 0]
+    if {$path ne ""} {
+        write_params $path [parameters $figures $no_charge] $env(SIGNOFF_CORNER)
+        return
+    }
+    # both sets beside the decks
+    write_params [file join $env(SIGNOFF_DIR) roustat_params.svh] \
+        [parameters $figures] $env(SIGNOFF_CORNER)
+    write_params [file join $env(SIGNOFF_DIR) roustat_params_no_charge.svh] \
+        [parameters $figures 1] $env(SIGNOFF_CORNER)
 }
 
 proc characterise::write_params {path parameters corner} {

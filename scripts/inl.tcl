@@ -100,9 +100,11 @@ proc inl::analyse {rows {from_a -Inf} {to_a Inf}} {
     set worst_inl_code $low
     set worst_dnl 0.0
     set worst_dnl_code $low
+    set profile {}
     for {set code $low} {$code <= $high} {incr code} {
         set level [dict get $levels $code]
         set value [expr {($level - $start - $width * ($code - $low)) / $width}]
+        lappend profile $code $value
         if {abs($value) > abs($worst_inl)} {
             set worst_inl $value
             set worst_inl_code $code
@@ -138,7 +140,7 @@ proc inl::analyse {rows {from_a -Inf} {to_a Inf}} {
 
     return [dict create inl $worst_inl inl_code $worst_inl_code dnl $worst_dnl \
         dnl_code $worst_dnl_code width_a $width missing $missing falls $falls \
-        first_code $first_code last_code $last_code conversions [llength $rows]]
+        first_code $first_code last_code $last_code conversions [llength $rows] profile $profile]
 }
 
 proc inl::main {arguments} {

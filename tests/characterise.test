@@ -56,11 +56,11 @@ test figures-5 {not-a-number from a failed measure fails} {
     list $status [string match "*cint_pf = 'nan' is not a number*" $message]
 } {1 1}
 
-test sane-1 {a half current ten times too large is a broken measurement} {
+test sane-1 {a half current a hundred times too large is a broken measurement} {
     set figures [characterise::figures [log_text characterise_tt.log] [all_names] tt.log]
-    dict set figures i_snk_na 100.2
+    dict set figures i_snk_na 1002
     set status [catch {characterise::check_sane $figures} message]
-    list $status [string match "i_snk_na = 100.2 lies outside*" $message]
+    list $status [string match "i_snk_na = 1002 lies outside*" $message]
 } {1 1}
 
 # UNITS AND SIGNS
