@@ -80,6 +80,8 @@ model: gds
 		build/model/codes_tt.txt -cycles 1024 -currents $(MODEL_CURRENTS)
 
 sweep: gds $(MODEL_VENV)/bin/python
+	@mkdir -p build/sweep
+	@(git rev-parse --short HEAD; git status --porcelain --untracked-files=no | head -1) > build/sweep/commit.txt
 	@for corner in $(SWEEP_CORNERS); do \
 		params=build/sweep/sim_$$corner/spec/model_params/$$corner; \
 		$(SIGNOFF) sim $(CONFIG) model_params --corner $$corner --out build/sweep/sim_$$corner || exit 1; \

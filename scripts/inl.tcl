@@ -1,7 +1,7 @@
 # Usage: tclsh scripts/inl.tcl ?-from NA? ?-to NA? TABLE
 # Endpoint INL of a code table over a current range, from the code transitions. Prints
-# inl_lsb (the worst magnitude), its code, the worst DNL, missing codes and steps where
-# the code falls.
+# inl_lsb (the worst magnitude), its code, the worst DNL, missing codes, steps where the
+# code falls and the ends of the range where the code saturates.
 
 namespace eval inl {
     variable iref_na 10.0
@@ -118,6 +118,28 @@ proc inl::analyse {rows {from_a -Inf} {to_a Inf}} {
         }
     }
 
+    # A code saturated at an end of the range stands for every code that the line puts
+    # beyond it, so its distance from the line counts as INL there.
+    set full_scale 1023
+    set ends {}
+    lassign [lindex $rows 0] current code
+    set line [expr {$low + ($current - $start) / $width}]
+    if {$code == 0 && $line < 0} {
+        lappend ends [list $code [expr {$code - $line}]]
+    }
+    lassign [lindex $rows end] current code
+    set line [expr {$low + ($current - $start) / $width}]
+    if {$code == $full_scale && $line > $full_scale + 1} {
+        lappend ends [list $code [expr {$full_scale + 1 - $line}]]
+    }
+    foreach end $ends {
+        lassign $end code value
+        if {abs($value) > abs($worst_inl)} {
+            set worst_inl $value
+            set worst_inl_code $code
+        }
+    }
+
     set seen [dict create]
     foreach row $rows {
         dict set seen [lindex $row 1] 1
@@ -140,7 +162,8 @@ proc inl::analyse {rows {from_a -Inf} {to_a Inf}} {
 
     return [dict create inl $worst_inl inl_code $worst_inl_code dnl $worst_dnl \
         dnl_code $worst_dnl_code width_a $width missing $missing falls $falls \
-        first_code $first_code last_code $last_code conversions [llength $rows] profile $profile]
+        first_code $first_code last_code $last_code conversions [llength $rows] profile $profile \
+        saturated [llength $ends]]
 }
 
 proc inl::main {arguments} {
@@ -172,6 +195,7 @@ proc inl::main {arguments} {
     puts "dnl_code = $dnl_code"
     puts "missing_codes = [llength $missing]"
     puts "falling_steps = [llength $falls]"
+    puts "saturated_ends = $saturated"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -60,8 +60,12 @@ proc main {arguments} {
     if {$dir eq "" || ![llength $corners]} {
         error "usage: sweep_summary.tcl DIR CORNER ..."
     }
-    set commit [exec git rev-parse --short HEAD]
-    if {[exec git status --porcelain --untracked-files=no] ne ""} {
+    # commit and state of the tree when the sweep started
+    set handle [open [file join $dir commit.txt] r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    set commit [lindex $lines 0]
+    if {[llength $lines] > 1} {
         append commit " with uncommitted changes"
     }
     set results [lmap corner $corners {summary $dir $corner}]

@@ -32,7 +32,7 @@ test known-2 {a transition half a width late is +0.5 LSB of INL at that code} {
 
 test known-3 {the printed figures of a known table} {
     run_inl [table_text 10 40 moves {25 -0.375}]
-} [list 0 "inl_lsb = 0.3750\ninl_signed_lsb = -0.3750\ninl_code = 25\ndnl_lsb = -0.3750\ndnl_code = 24\nmissing_codes = 0\nfalling_steps = 0"]
+} [list 0 "inl_lsb = 0.3750\ninl_signed_lsb = -0.3750\ninl_code = 25\ndnl_lsb = -0.3750\ndnl_code = 24\nmissing_codes = 0\nfalling_steps = 0\nsaturated_ends = 0"]
 
 test range-1 {a range leaves out the conversions beyond it} {
     set path [write_table_file [file join $scratch range.txt] [table_text 10 40 moves {12 0.5}]]
@@ -65,6 +65,17 @@ test falls-1 {a conversion one code below its neighbour is a falling step} {
     set result [analyse_text [table_text 10 40 falls {20.5}]]
     lmap fall [dict get $result falls] {lrange $fall 1 2}
 } {{20 19}}
+
+# SATURATION INSIDE THE RANGE
+test saturated-1 {a code held at 1023 over the last six codes of the range is about -6 LSB} {
+    set result [analyse_text [table_text 1000 1030 top 1023]]
+    list [format %.4f [dict get $result inl]] [dict get $result inl_code] [dict get $result saturated]
+} {-6.0625 1023 1}
+
+test saturated-2 {a code that reaches 1023 only at the end of the range is no saturation} {
+    set result [analyse_text [table_text 1000 1023.5 top 1023]]
+    list [expr {abs([dict get $result inl]) < 1e-9}] [dict get $result saturated]
+} {1 0}
 
 # FAULTS THAT MUST FAIL
 test reversed-1 {a reversed DAC sign makes the code fall with the current} {
