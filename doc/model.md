@@ -71,6 +71,16 @@ without the lag (the double layer at 1 fF) and 0.63 LSB with it, against 0.44 LS
 in the architecture's INL budget. The 100 MOhm path moves every transition by about an eighth
 of an LSB, and with it the nominal model gives 0.42 LSB and 0.57 LSB.
 
+## INL figure
+
+scripts/inl.tcl takes the transition into each code as the midpoint of the first sweep step
+that reaches it, draws the endpoint line through the transitions of the lowest and highest
+codes in the range, and gives each code's distance from that line in fitted code widths. The
+inl row reads the worst magnitude over -9 nA to +9 nA. A code held at 0 or 1023 at an end of
+the range counts by its distance from the line there, because a loop that saturates inside
+the range would otherwise show only the linear part of its transfer. DNL, missing codes and
+steps where the code falls come from the same transitions.
+
 ## Steering charge and the transition count
 
 Near mid-scale the loop settles into the pattern 0110 rather than 0101, because the decision
@@ -86,6 +96,10 @@ the INL budget assumes (the failure note on the transition count).
 | `tclsh scripts/model.tcl conv5` | conv5 bench: the conversion deck of benches/conv5.sp on the corner's header and netlist, scripts/conv_post.tcl on its trace, then the model's 256-cycle codes at +5 nA and -5 nA and code_difference for each |
 | `make model` | characterisation at tt through `signoff sim` (bench model_params) and 1,024-cycle codes at seven currents |
 | `make sweep` | the same at tt, ss_cold and ff_hot over +-10.5 nA in eighth-LSB steps, doc/sweep.md and doc/plots/inl.png |
+
+The planted fault tests/faults/bias_dac_mirror_source.patch puts the source of the bias
+block's DAC reference mirror on the wrong net. It lowers both DAC halves, the code saturates
+inside +-9 nA and the inl row must fail at both of its corners.
 
 The testbench (model/conv_tb.sv) converts a list of currents in 16 lanes side by side, one
 frame after another in each lane, and changes a lane's current 2 us after its reset closes, as
