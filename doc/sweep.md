@@ -4,7 +4,7 @@
 `make sweep` characterised the blocks at each corner through
 `signoff sim signoff/roustat.toml model_params --corner CORNER` and converted
 1,024-cycle codes with the real-number model from -10.5 nA to +10.5 nA in steps of
-an eighth of an LSB (2.44 pA), at commit d47c275. The drawn OTA, Cint and DAC are
+an eighth of an LSB (2.44 pA), at commit 38f2e75 with uncommitted changes. The drawn OTA, Cint and DAC are
 characterised from their extracted netlists, the comparator and the bias from their
 schematics. Every conversion is in the table build/sweep/codes_CORNER.txt, saturated
 codes and conversions with VOUT at its limit included.
@@ -18,16 +18,16 @@ pattern at other currents and their worst INL can differ by a few tenths of an L
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Conversions | 8602 | 8602 | 8602 |
-| Worst INL over +-9 nA (LSB) | -1.245 at code 683 | -1.021 at code 204 | -1.444 at code 683 |
+| Worst INL over +-9 nA (LSB) | -0.610 at code 219 | -0.664 at code 196 | -0.652 at code 213 |
 | Worst INL without the steering charge (LSB) | -0.580 | -0.532 | -0.582 |
-| Worst DNL over +-9 nA (LSB) | -0.751 at code 273 | +0.750 at code 751 | -0.751 at code 195 |
+| Worst DNL over +-9 nA (LSB) | +0.746 at code 663 | -0.750 at code 503 | +0.743 at code 485 |
 | Missing codes over +-9 nA | 0 | 0 | 0 |
-| Steps where the code falls | 464 | 483 | 477 |
+| Steps where the code falls | 494 | 492 | 502 |
 | Code reaches 1023 from | +10.005 nA | +9.981 nA | +10.027 nA |
 | Code reaches 0 up to | -10.004 nA | -9.987 nA | none |
-| VOUT at a limit, from (positive currents) | +10.113 nA | +10.105 nA | +10.142 nA |
+| VOUT at a limit, from (positive currents) | +10.113 nA | +10.105 nA | +10.123 nA |
 | VOUT at a limit, up to (negative currents) | -10.244 nA | -10.217 nA | -10.244 nA |
-| Largest WE excursion (mV) | +33.41 at +10.499 nA | +34.25 at +10.499 nA | +31.01 at +10.499 nA |
+| Largest WE excursion (mV) | +33.41 at +10.499 nA | +34.25 at +10.499 nA | +31.00 at +10.499 nA |
 
 ![INL against code, 1,024 cycles](plots/inl.png)
 
