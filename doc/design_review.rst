@@ -36,15 +36,17 @@ cover does not exist yet.
        sequencer's self-checking bench (sequencer_bench row) checks that every frame holds
        exactly N DAC periods, that RST, SRC and SNK move only at falling edges, and that the
        first decision comes from the reset period. The planted fault of one DAC period too many
-       is caught by it.
+       is caught by it. The model shares the sequencer's RTL, and the agreement row in
+       conv5's run reads the model 0 or 1 count above the extracted transistors at +-5 nA.
    * - R3
      - The double layer discharges with tau = Cdl (1 + gm R) / gm, 3.5 us at gm = 40 uS, so a
        quarter of each step is still on it at the strobe.
      - major
      - gm of at least 60 uS at every corner, the lag in the headroom budget, and the second
        crossover condition gm R Cint / (Cint + C_VOUT) below 1.
-     - The integrator_block bench measures tau at every corner. The model's use of it is not
-       built yet.
+     - The integrator_block bench measures tau at every corner. The model takes the OTA's gm
+       from the characterisation at the corner and advances the double layer with it. With the
+       lag the ideal loop's INL is 0.63 LSB, as in the budget (doc/model.md).
    * - R4
      - VOUT reaches WE only through Cint, so at DC the OTA is open loop and a phase-margin bench
        would print the margin of a railed output stage.
@@ -72,7 +74,9 @@ cover does not exist yet.
      - The model clamps VOUT to the OTA's output range and the sweep spans +-10.5 nA.
      - The code extraction refuses a frame in which VOUT leaves 0.30 V to 1.27 V. Covered by the
        overload bench at tt (a +10.5 nA frame, then 0 nA), which records WE's excursion and the
-       next code, run outside CI (figures in the datasheet). The model's sweep is not built yet.
+       next code, run outside CI (figures in the datasheet). The model clamps VOUT to the OTA's
+       characterised output range, and `make sweep` over +-10.5 nA records where the code
+       saturates, where VOUT reaches its limit and how far WE moves (doc/sweep.md).
    * - R7
      - The excursion below VREF at ss, 0 C, 1.62 V with cap low is about 220 mV, not 190 mV, and
        no locked corner combines the low supply with cap low.
@@ -94,7 +98,9 @@ cover does not exist yet.
      - major
      - The net charge per transition is budgeted at 0.2 fC, with an INL budget.
      - The dac_block bench measures the net charge per transition at every corner. The model
-       and the inl row are not built yet.
+       takes each direction's charge from the characterisation at the corner, and the inl row
+       (at most 2 LSB at ss_cold and ff_hot) judges it. The inl bench also prints the INL with
+       the charge set to zero, so the charge's share can be read.
    * - R10
      - Under d_cosim the sequencer draws no supply current, so about 2 uW of the budget never
        reaches the power figure.

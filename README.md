@@ -33,39 +33,37 @@ integrator, times the DAC and counts the ones of each frame into the code.
 ## Results
 
 The OTA, the DAC and Cint are drawn, and every whole-circuit row below simulates their extracted
-netlists with the bias mirror, the comparator and the kit's logic cells as schematics. The figures
-come from one clean-clone run of `.ci/run` (`make test`) at commit 30ba2fb, except the last line,
-from the typ bench at tt on the schematic with the circuits of commit 5a7f42a, before the blocks
-were drawn. The mismatch rows give the range of
-30 fixed-seed samples at each corner. A second clean-clone run at commit 415a622, after changes to
-the Makefile, the frame reader and the DAC layout script that leave every circuit and layout
-geometry as it was, printed the same row figures and verdicts in 35 minutes. doc/datasheet.md names
-the run of every other figure.
+netlists with the bias mirror, the comparator and the kit's logic cells as schematics. The DAC's
+extraction is merged back to the schematic's device count before simulation (dummies dropped,
+parallel fingers joined with m and mult). The figures come from one clean-clone run of `.ci/run`
+(`make test`) at commit 53f0879. The mismatch rows give the range of 30 fixed-seed samples at each
+corner. doc/datasheet.md names the run of every other figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Code error at +5 nA / -5 nA, 256 cycles (counts) | +-6 | 0 / 0 | -1 / +1 | 0 / 0 | met (function_typ, function) |
+| Code error at +5 nA / -5 nA, 256 cycles (counts) | +-6 | -1 / 0 | 0 / 0 | 0 / +1 | met (function_typ, function) |
 | Codes at +9 nA / -9 nA, 256 cycles (ideal 243.2 / 12.8) | | 243 / 13 | 243 / 13 | 242 / 13 | |
-| Gain error (%FS) | +-2 | -0.17 | -0.17 | -0.61 | met on the extracted core |
-| Offset error (%FS) | +-2 | 0.00 | 0.00 | -0.20 | met on the extracted core |
+| Gain error (%FS) | +-2 | -0.17 | -0.17 | -0.61 | met |
+| Offset error (%FS) | +-2 | 0.00 | 0.00 | -0.20 | met |
 | Input current noise 0.1 Hz to 100 Hz, .noise estimate, worse DAC state (pA rms) | 10 (stretch 4) | 0.53 | 0.52 | 0.54 | met, stretch met |
 | Electrode potential error under mismatch (mV) | +-10 | -0.96 to 1.47 | -1.02 to 1.42 | -0.89 to 1.52 | met |
-| Offset error under mismatch (%FS) | +-2 | -0.20 to 0.10 | -0.19 to 0.13 | -0.21 to 0.07 | met |
-| Gain error under mismatch (%FS) | +-2 | -0.34 to 0.15 | -0.16 to 0.36 | -0.51 to -0.06 | met |
+| Offset error under mismatch (%FS) | +-2 | -0.24 to 0.09 | -0.22 to 0.12 | -0.25 to 0.06 | met |
+| Gain error under mismatch (%FS) | +-2 | -0.39 to 0.23 | -0.21 to 0.44 | -0.55 to 0.01 | met |
 | Loop phase margin (deg) | 55 min | 124.4 | 126.1 | 121.9 | met |
 | Zero-input error at 70 C (pA) | +-20 (stretch) | -11.4 | -7.5 | -16.8 | stretch met |
-| Supply power at 1.8 V (uW) | 30 max | 19.7 (analog core only) | | | open: no power bench with the synthesized sequencer |
-| INL of the model, 1,024 cycles (LSB) | 2 max | | | | open: no model yet |
-| Model against extracted transistors (counts) | +-2 | | | | open: no model yet |
-| Sequencer outputs unknown after reset, Icarus | 0 | 0 | | | met |
-| Sequencer self-checking bench, OpenROAD slack and routing | | | | | open: not built yet |
+| Supply power at 1.8 V, sequencer's gate netlist included (uW) | 30 max | 19.80 | | | met |
+| INL of the model, 1,024 cycles, -9 nA to +9 nA (LSB) | 2 max | | 0.65 | 0.72 | met |
+| Model minus extracted transistors at +5 nA / -5 nA, 256 cycles (counts) | +-2 | +1 / 0 | 0 / +1 | 0 / 0 | met (agreement) |
+| Sequencer self-checking bench, failures (Verilator) | 0 | 0 | | | met |
+| Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | | met |
+| Routed sequencer, setup / hold slack over slow and fast corners, 5% derate (ns) | 0 min | 2997.2 / 0.121 | | | met |
+| Routed sequencer, routing and antenna violations | 0 | 0 | | | met |
 | OTA drawn: phase margin (deg), ota configuration | 55 min | 124.9 | 126.5 | 122.4 | met, DRC 0, LVS match, 9,435 um2 |
 | DAC drawn: gain error of its halves (%FS), dac configuration | +-2 | -0.12 | +0.08 | -0.30 | met, DRC 0, LVS match, 94,152 um2 |
 | Cint drawn: swing margin at 1.62 V (mV), cint configuration | 0 min | 191.0 | 204.5 | 173.9 | met, DRC 0, LVS match, 2,349 um2 |
-| Planted faults: bias mirror as a diode (gain under mismatch), broken Cint strap (LVS) | caught | | | | both caught |
-| typ bench on the schematic: code at +5 nA, ideal 192 | | 192 | | | |
+| Planted faults: bias mirror as a diode, DAC reference mirror source on a wrong net, one DAC period too many, broken Cint strap | caught | | | | all four caught |
 
-The last lines of the four `signoff run`s were `SIGNOFF OPEN` for roustat and `SIGNOFF PASS` for ota, cint and dac. Only `SIGNOFF PASS` is signed off.
+The last lines of the four `signoff run`s were `SIGNOFF PASS` for roustat, ota, cint and dac, with `signoff/pending` empty. Only `SIGNOFF PASS` is signed off.
 
 ## Set-up and use
 
@@ -73,22 +71,24 @@ Two commands do all the set-up and work on a fresh machine of this kind:
 
 ```
 make typ     # one 256-cycle conversion at +5 nA, tt corner, on the extracted core; prints the code and the ideal 192
-make test    # the Tcl tests, the layouts, then signoff run on every configuration in signoff/; what CI runs
+make test    # the Tcl tests, the layouts, the sequencer's netlist, then signoff run on every configuration in signoff/; what CI runs
 ```
 
-Other targets:
+Other targets, with their run times on this 8-core machine:
 
-| Target | What it does | Time on 8 cores |
+| Target | What it does | Time |
 |---|---|---|
 | `make layout` | draws the OTA, the DAC and Cint with Magic (build/layout/) and runs signoff on their three configurations: DRC, LVS, extraction and each block's own row | about 3 minutes |
-| `make crossings` | every block bench and the short whole-circuit benches at four crossings of supply, temperature and passives, then conv9 at reltol 1e-4; writes doc/crossings.md | about 25 minutes (on the schematic) |
-| `make gds` | the three layouts alone | seconds |
+| `make model` | characterises the blocks at tt through `signoff sim` and prints the real-number model's 1,024-cycle codes at seven currents from -10.5 nA to +10.5 nA | 1 min 21 s |
+| `make sweep` | the model's code against current at tt, ss_cold and ff_hot over +-10.5 nA in eighth-LSB steps, with the characterisation at each corner; writes doc/sweep.md and doc/plots/inl.png | 5 min 11 s, matplotlib's install included |
+| `make crossings` | every block bench and the short whole-circuit benches at four crossings of supply, temperature and passives, then conv9 at reltol 1e-4; writes doc/crossings.md | about 25 minutes (last run on the schematic) |
+| `make seq`, `make flow` | the sequencer's Verilator testbench with the Icarus reset test, and its OpenROAD flow | 17 s, about 80 s |
+| `make gds`, `make dac-merged`, `make power-netlist` | the three layouts, the merged DAC netlist, the sequencer's gate netlist as kit subcircuits | seconds each |
 
 `make test` took 36 minutes on 8 cores (doc/ci_time.md, with the estimate for 2 cores). `make typ`
-simulates one frame of the extracted core, and the CI run's two-frame conversions took up to
-29 minutes of one core, so it takes about a quarter of an hour. CI runs
-`.ci/run`, which installs the Debian packages it uses (make, tcl), checks the tools of the image and
-then calls `make test`. `make model` and `make sweep` do not exist yet (see below).
+simulates one frame of the extracted core. It was not timed on the merged DAC netlist, where a
+300 us slice of it took 67 s of ngspice, so we expect about 7 minutes. CI runs `.ci/run`, which installs the Debian packages it uses (make, tcl), checks the tools
+of the image and then calls `make test`.
 
 The project needs these tools, which the machine image provides:
 
@@ -97,10 +97,12 @@ The project needs these tools, which the machine image provides:
 | `signoff` | the project's sign-off command. It runs every bench at every corner, DRC, LVS and extraction of the drawn blocks, and the planted faults, and holds each figure to the specification. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` |
 | ngspice 45 with XSPICE d_cosim | transistor-level simulation, with the sequencer running in Icarus inside the same run |
 | Icarus Verilog 13 | the sequencer under d_cosim and its reset test |
-| Magic 8.3 with the sky130A tech files | the layout scripts in layout/ |
-| Tcl 8.6 with tcltest | code extraction from the conversion traces, the crossings table and their tests |
+| Verilator 5.046 | the real-number model, its sweep, and the sequencer's self-checking testbench |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (Yosys, OpenROAD) | the sequencer's flow on sky130_fd_sc_hd and its synthesized netlist for the power bench |
+| Magic 8.3 with the sky130A tech files | the layout scripts in layout/ and the DAC's extraction |
+| Tcl 8.6 with tcltest | code extraction, characterisation, INL, netlist conversion, the crossings table and their tests |
 | sky130A under `$PDK_ROOT` | device models, device generators and the sky130_fd_sc_hd standard cells (simulated as transistors) |
-| Python 3 with matplotlib (from PyPI) | only scripts/plot_conversion.py, which draws the datasheet's conversion plot. CI does not use it |
+| Python 3 with matplotlib (from PyPI) | scripts/plot_conversion.py and scripts/plot_inl.py, the datasheet's plots (`make sweep` installs it in a venv under build/). CI does not use it |
 | KLayout's Python module (`$PYTHON_EXE`) | only scripts/layout_png.py, which draws the layout plots. CI does not use it |
 
 ## Project layout
@@ -110,23 +112,24 @@ The project needs these tools, which the machine image provides:
 | circuits/ | one SPICE subcircuit a block (ota, cint, dac, comparator, bias) and roustat_core.spice, which wires them with kit cells at the logic boundary |
 | layout/ | one Magic Tcl script a drawn block (ota, dac, cint) |
 | rtl/ | roustat_seq.sv, the sequencer |
-| benches/ | ngspice decks for the specification's rows, blocks/ for block characterisation, seq/ for the Icarus reset test, crossings.toml for the crossings |
-| scripts/ | Tcl code extraction and crossings table, the plot scripts |
+| model/ | the real-number model, its nominal parameters and its conversion testbench |
+| flow/ | the sequencer's OpenROAD configuration, SDC and run script |
+| benches/ | ngspice decks for the specification's rows, blocks/ for block characterisation, seq/ for the sequencer's Verilator testbench and Icarus reset test, crossings.toml for the crossings |
+| scripts/ | Tcl code extraction, characterisation, INL, the model's runs, the merge of the extracted DAC, the gate netlist conversion, the crossings table, the plot scripts |
 | signoff/ | roustat.toml (the whole converter), ota.toml, dac.toml and cint.toml (the drawn blocks), the copied limits and the pending list |
-| tests/ | tcltest files, cases/ with the synthetic trace generator, faults/ with the planted faults |
-| doc/ | datasheet, design review table, crossings, CI time, failure notes, plots |
+| tests/ | tcltest files, cases/ with their inputs, faults/ with the planted faults |
+| doc/ | datasheet, design review table, model and sequencer notes, sweep, crossings, CI time, failure notes, plots |
 
 ## Status
 
 The datasheet (doc/datasheet.md) sets each measured error against its share of the budget, and
 doc/design_review.rst keeps every review finding with the test or run that covers it.
 
-The whole converter runs on transistors with the sequencer in the loop, on the extracted OTA, DAC and
-Cint. Two faults are planted: a bias-mirror slip in the circuit, which the gain row under mismatch
-catches, and a broken top-plate strap in the Cint layout, which LVS catches. Not built yet: the
-real-number model with make model and make sweep (so the inl and agreement rows are open), the
-sequencer's self-checking bench and its OpenROAD flow, the power bench with the synthesized
-sequencer, and the planted faults of the model and the logic. The drawn DAC puts more charge into
-WE per transition than the INL budget allows, and its extraction keeps every drawn device. Each of
-these stands in `signoff/pending` with its reason, the one list of what is not met or not built,
-and `make test` prints it.
+Every row of the specification is built and met in the last CI run, and `signoff/pending` is
+empty. The whole converter runs on transistors with the sequencer in the loop, on the extracted
+OTA, DAC and Cint. The real-number model is characterised from the same netlists at each corner,
+and the power bench runs the sequencer's synthesized netlist on kit-cell transistors. Four faults
+are planted, and each is caught: a bias-mirror slip (the gain row under mismatch), the DAC reference
+mirror's source on a wrong net (the model's INL row), a sequencer frame one DAC period too long (the
+sequencer's testbench) and a broken top-plate strap in the Cint layout (LVS). The bias mirror and
+the comparator are not drawn, and the crossings were last run on the schematic.

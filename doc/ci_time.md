@@ -1,24 +1,30 @@
 # CI run time
 
-We timed one run of `.ci/run` on a clean clone of commit 30ba2fb, with an empty HOME and CI=true, on
-this 8-core machine, as `/usr/bin/time -v bash .ci/run`. Nothing else ran on the machine at the time.
+We timed one run of `.ci/run` on a clean clone of commit 53f0879, with an empty HOME and CI=true, on
+this 8-core machine, as `/usr/bin/time -v bash .ci/run`. `make sweep` and `make model` ran beside it
+for its first eight minutes, on one or two cores; otherwise nothing else ran on the machine.
 
 | Part | Wall time |
 |---|---|
-| Whole run (packages, Tcl tests, layouts, four `signoff run`s) | 36 min 19 s |
-| roustat: spec rows | 29 min 19 s |
-| roustat: planted bias fault (the gain row under mismatch, 90 operating points) | 4 min 0 s |
+| Whole run (packages, Tcl tests, layouts, merged DAC netlist, sequencer netlist, four `signoff run`s) | 36 min 0 s |
+| roustat: spec rows | 26 min 21 s |
+| roustat: three planted faults (gain under mismatch, 90 operating points; inl at two corners; the sequencer testbench) | 6 min 44 s |
 | ota, cint and dac configurations (DRC, LVS, extraction, one row each, the planted layout fault) | about 3 min |
 
-The run used 13,269 s of user time and 159 s of system time, 224 CPU-minutes in all, almost all of
-it in ngspice. The six conversions (conv5 and conv9 at three corners, two frames each) run side by
-side and each took about 29 minutes of one core on the extracted core. They set the wall time.
+The run used 8,337 s of user time and 145 s of system time, 141 CPU-minutes in all, almost all of
+it in ngspice. The longest single runs were the power bench (20 min 13 s), the three conv5 runs
+(14 min 27 s to 15 min 14 s each, the conversion, the characterisation and the model's two frames)
+and the three conv9 runs (12 min 58 s to 13 min 30 s). They ran side by side, eight at a time, so
+each took longer than it would alone.
 
-On a 2-core machine the same run needs about 224 / 2 = 112 minutes of CPU a core, and the six
-conversions alone take three rounds of up to 29 minutes, so we estimate 115 to 120 minutes. That is
-at CI's limit of 120 minutes, with no margin. The cost comes from the extracted DAC, which keeps all
-727 drawn devices where the schematic has 247 (on the merged schematic a conversion took 4 min 52 s
-at tt). A merged extracted netlist of the DAC is the open item that brings it down.
+On a 2-core machine the same run needs about 141 / 2 = 71 minutes of CPU a core. The seven long
+runs alone are about 100 CPU-minutes and pair up in about 55 minutes of wall time, so we estimate
+75 to 85 minutes in all, within CI's limit of 120 minutes.
 
-A second run of the same kind at commit 415a622 took 35 min 2 s and 12,701 s of user time, with the
-same figures and verdicts.
+## Earlier runs
+
+At commit 30ba2fb the run took 36 min 19 s and 224 CPU-minutes (13,269 s of user time), and at
+415a622 35 min 2 s. Those runs simulated the DAC from its full extraction (727 devices), and each
+conversion took about 29 minutes of one core. The DAC is now simulated from its merged extraction
+(247 devices, `make dac-merged`), and the run also holds the power bench, the inl row, the model in
+conv5, the flow and two more planted faults.

@@ -14,7 +14,9 @@ scale).
 The OTA, the DAC and the integrating capacitor with its reset are drawn in Magic from the kit's
 device generators. Every whole-circuit figure in the results below simulates their extracted
 netlists, with the bias mirror, the comparator and the kit's logic cells as schematics (transistors
-with junction areas and estimated wire loads). Block and crossing figures say which they come from,
+with junction areas and estimated wire loads). The DAC's extraction keeps every drawn finger and
+dummy (727 devices), and `make dac-merged` drops the dummies and joins parallel fingers with m and
+mult before simulation, which leaves the schematic's 247 devices with every extracted capacitor. Block and crossing figures say which they come from,
 and each figure names the run that made it.
 
 ## Pins
@@ -49,39 +51,64 @@ VOUT to its limit within about 50 us.
 ## Results
 
 All row figures come from one clean-clone run of `.ci/run` (`make test`, four `signoff run`s) at
-commit 30ba2fb. The whole-circuit rows simulate the extracted OTA, DAC and Cint with the bias,
-the comparator and the kit cells as schematics. The mismatch rows give the range of 30 fixed-seed
-samples at each corner. The noise is an estimate from .noise with the DAC held in each state,
-because ngspice has no periodic noise analysis and its devices are silent in transient.
+commit 53f0879. The whole-circuit rows simulate the extracted OTA, DAC and Cint with the bias,
+the comparator and the kit cells as schematics. The inl and agreement rows take the model, which is
+characterised at each corner from the same netlists. The mismatch rows give the range of 30
+fixed-seed samples at each corner. The noise is an estimate from .noise with the DAC held in each
+state, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Codes at +5 nA / -5 nA, 256 cycles (ideal 192 / 64) | +-6 counts | 192 / 64 | 191 / 65 | 192 / 64 |
-| Codes at +9 nA / -9 nA, 256 cycles (ideal 243.2 / 12.8) | | 243 / 13 | 243 / 13 | 242 / 13 |
-| Gain error (%FS) | +-2 | -0.17 | -0.17 | -0.61 |
-| Offset error (%FS) | +-2 | 0.00 | 0.00 | -0.20 |
-| Input current noise, 0.1 Hz to 100 Hz, source / sink half on WE (pA rms) | 10 (stretch 4) | 0.43 / 0.53 | 0.42 / 0.52 | 0.44 / 0.54 |
-| Electrode potential error under mismatch (mV) | +-10 | -0.96 to 1.47 | -1.02 to 1.42 | -0.89 to 1.52 |
-| Offset error under mismatch (%FS) | +-2 | -0.20 to 0.10 | -0.19 to 0.13 | -0.21 to 0.07 |
-| Gain error under mismatch (%FS) | +-2 | -0.34 to 0.15 | -0.16 to 0.36 | -0.51 to -0.06 |
-| Loop phase margin with Cint, cell and real loads (deg) | 55 min | 124.4 | 126.1 | 121.9 |
-| Zero-input error at 70 C (pA) | +-20 (stretch) | -11.4 | -7.5 | -16.8 |
-| Analog core power during conversion (uW) | | 19.7 | 17.4 | 22.1 |
+| Figure | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| Codes at +5 nA / -5 nA, 256 cycles (ideal 192 / 64) | +-6 counts | 191 / 64 | 192 / 64 | 192 / 65 | transistors, extracted core |
+| Codes at +9 nA / -9 nA, 256 cycles (ideal 243.2 / 12.8) | | 243 / 13 | 243 / 13 | 242 / 13 | transistors, extracted core |
+| Gain error (%FS) | +-2 | -0.17 | -0.17 | -0.61 | transistors, extracted core |
+| Offset error (%FS) | +-2 | 0.00 | 0.00 | -0.20 | transistors, extracted core |
+| Input current noise, 0.1 Hz to 100 Hz, source / sink half on WE (pA rms) | 10 (stretch 4) | 0.43 / 0.53 | 0.42 / 0.52 | 0.44 / 0.54 | transistors, extracted core |
+| Electrode potential error under mismatch (mV) | +-10 | -0.96 to 1.47 | -1.02 to 1.42 | -0.89 to 1.52 | transistors, extracted core |
+| Offset error under mismatch (%FS) | +-2 | -0.24 to 0.09 | -0.22 to 0.12 | -0.25 to 0.06 | transistors, extracted core |
+| Gain error under mismatch (%FS) | +-2 | -0.39 to 0.23 | -0.21 to 0.44 | -0.55 to 0.01 | transistors, extracted core |
+| Loop phase margin with Cint, cell and real loads (deg) | 55 min | 124.4 | 126.1 | 121.9 | transistors, extracted core |
+| Zero-input error at 70 C (pA) | +-20 (stretch) | -11.4 | -7.5 | -16.8 | transistors, extracted core |
+| Supply power of the whole IP, sequencer included (uW) | 30 max | 19.80 | | | transistors, extracted core and gate netlist |
+| Analog core power during conversion (uW) | | 19.66 | 17.35 | 22.14 | transistors, extracted core (conv5) |
+| INL of the 1,024-cycle code over -9 nA to +9 nA (LSB) | 2 max | | 0.65 | 0.72 | model |
+| Model minus transistors at +5 nA / -5 nA, 256 cycles (counts) | +-2 | +1 / 0 | 0 / +1 | 0 / 0 | model and extracted core |
+| Sequencer testbench failures (Verilator), outputs unknown after reset (Icarus) | 0, 0 | 0, 0 | | | RTL |
+| Routed sequencer: setup / hold slack, slow and fast corners, 5% derate (ns) | 0 min | 2997.2 / 0.121 | | | flow |
+| Routed sequencer: routing and antenna violations | 0 | 0 | | | flow |
 
-The power row of the specification (30 uW at tt and 1.8 V) is open, because the sequencer draws no
-current under d_cosim and the power bench with its synthesized netlist does not exist yet. The
-analog core and its kit cells take 19.7 uW at tt (conv5's core_power_uw).
+The codes at +-5 nA moved by one count at tt, ss_cold and ff_hot against the CI run of commit
+30ba2fb (192 / 64, 191 / 65 and 192 / 64 then). The DAC's layout changed between the two runs (its
+drive lines were moved away from WE and the common nodes of the steering pairs), and the DAC is
+now simulated from the merged extraction. conv5 also became a command bench that runs the same
+conversion deck through scripts/model.tcl. Before the layout change that bench read 192 / 64 at tt,
+the same codes as the deck bench.
 
-The same run planted two faults in copies of the project, and both were caught. With the bias
-block's DAC mirror drawn as a second diode (tests/faults/bias_dac_mirror_diode.patch) the gain row
-under mismatch failed. With one top-plate strap of Cint starting a row too high
-(tests/faults/cint_strap_short.patch) LVS of the cint configuration failed.
+The power bench runs the whole IP at tt and 1.8 V with the flow's synthesized netlist of the
+sequencer (180 kit cells, 39 of them flip-flops) on transistors in place of d_cosim, driven by the
+bench clock through one kit clock buffer. It averages the supply current over the reset period and
+the first 40 DAC periods of a frame at +5 nA (35 us to 445 us). The analog core and its boundary
+cells took 19.67 uW and the sequencer with its clock buffer 0.13 uW. The window leaves out the
+frame's end, where the code register loads once a frame, and the rest of the frame, whose counter
+activity is the same as in the window. Its post script fails the run unless the gate-level
+sequencer opens the reset at the falling edge at 45 us, as the RTL does, and SNK is high for about
+three quarters of the window.
+
+The same run planted four faults in copies of the project, and each was caught:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| The bias block's DAC mirror drawn as a second diode | tests/faults/bias_dac_mirror_diode.patch | gain row under mismatch |
+| The source of the bias block's DAC reference mirror on a wrong net | tests/faults/bias_dac_mirror_source.patch | inl row (the model's DAC halves fall and its code saturates inside +-9 nA) |
+| One DAC period too many in every frame | tests/faults/seq_extra_dac_period.patch | sequencer testbench |
+| One top-plate strap of Cint starting a row too high | tests/faults/cint_strap_short.patch | LVS of the cint configuration |
 
 ## Drawn blocks
 
 Each drawn block is one Magic Tcl script in layout/, built by `make gds`, and has a configuration of
 its own with one row on that block, judged on its extracted netlist with the other blocks as
-schematics. Figures are from the same CI run at commit 30ba2fb.
+schematics. Figures are from the same CI run at commit 53f0879. The DAC configuration simulates the merged
+extraction, which LVS matches against the schematic device for device.
 
 | Block | Area (um2) | DRC | LVS | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -108,12 +135,63 @@ schematics. Figures are from the same CI run at commit 30ba2fb.
 
 The plots are drawn by `$PYTHON_EXE scripts/layout_png.py` from the GDS that `make gds` writes.
 
-The drawn DAC has two open items. Its net charge into WE is 0.42 fC a transition at tt, 0.32 fC at
-ss_cold and 0.52 fC at ff_hot (dac_block q_fc in the dac configuration), against 0.2 fC in the INL
-budget and 0.02 fC to 0.06 fC on the schematic. Moving the WE bus next to the switches cut the
-drive coupling from about 1 fF to 0.25 fF, and the rest is not traced yet. Its extracted netlist
-holds 727 devices where the merged schematic has 247, which makes each conversion on the extracted
-core take up to 29 minutes.
+The drawn DAC puts a net charge of 0.055 fC a transition into WE at tt, 0.050 fC at ss_cold and
+0.075 fC at ff_hot (dac_block q_fc in the dac configuration, run while the layout was mended),
+against 0.2 fC in the INL budget and 0.030 fC to 0.071 fC on the schematic. WE and the common nodes
+of the steering pairs are wired on metal-3 straps above the device rows, away from the switch
+drives. The first drawing read 0.32 fC to 0.52 fC (the failure note on the DAC's drive coupling has
+every attempt).
+
+## Model and INL
+
+The real-number model (model/roustat_model.sv, doc/model.md) is the loop written as its equations
+around the sequencer's own RTL, so model and circuit share one frame. Its parameters come from four
+short decks per corner on the same netlists as the transistor rows (scripts/characterise.tcl): the
+DAC halves and their slope against WE, the charge of each transition, the OTA's offset, gain, gm and
+output range, Cint, the leakage into WE, the charge of a reset opening and the comparator's offset.
+The characterisation takes about a minute of one core at each corner.
+
+| Parameter, from the inl bench of the CI run | ss_cold | ff_hot |
+|---|---|---|
+| Source / sink half (nA) | 9.985 / 9.999 | 10.017 / 10.044 |
+| Charge into WE towards the source / the sink (fC) | -0.121 / +0.221 | -0.393 / +0.537 |
+| OTA gm (uS), DC gain (dB), offset (mV) | 68.9, 72.5, -0.04 | 62.6, 70.7, +0.08 |
+| Cint (pF) | 2.37 | 1.85 |
+| Leakage into WE (fA) | -0.6 | -133 |
+| Charge of a reset opening (fC) | -0.71 | -2.22 |
+| INL with the steering charge / without it (LSB) | 0.65 / 0.53 | 0.72 / 0.58 |
+
+`make sweep` records the code against current over +-10.5 nA in eighth-LSB steps at the three
+corners (doc/sweep.md, run on the circuits of commit 53f0879). The worst endpoint INL over +-9 nA
+was 0.61 LSB at tt, 0.66 at ss_cold and 0.65 at ff_hot, against 0.53 to 0.58 LSB with the steering
+charge set to zero. No code was missing. The code is not strictly monotonic: about 500 steps of each
+corner's sweep read one code less than the step before, which is the residue pattern of the
+incremental loop with the double layer's lag. The code reaches 1023 from about +10.0 nA, and VOUT
+reaches the OTA's output limit from about +10.1 nA and below about -10.2 nA, where WE moves by up to
+34 mV at +-10.5 nA.
+
+![INL against code, 1,024 cycles](plots/inl.png)
+
+The INL budget's steering line assumed about 1,000 transitions in a mid-scale 1,024-cycle code.
+The loop settles into the pattern 0110 there, about 400 transitions, so the charge costs about half
+of what the budget assumed.
+
+## Sequencer
+
+The sequencer's testbench (benches/seq/seq_tb.sv, doc/sequencer.md) runs eleven frames around the
+model in Verilator, at both OSR settings and with RST_N pulled low twice in mid-frame, and counts a
+failure for every frame that does not hold exactly N DAC periods, every move of RST, SRC or SNK off a
+falling edge, every DAC state that does not follow the decision of the rising edge before, every
+CODE that is not the frame's count of ones, and every VALID that does not rise once a frame. It is
+built twice, the second time with the comparator tripping 1 mV above VREF, so that a frame can hold
+1,024 ones and the clamp at 1023 is used.
+
+The flow (flow/) runs the kit's OpenROAD-flow-scripts on sky130_fd_sc_hd with the slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners and a 5% derate. Every register loads on a
+falling edge of the 10 us clock, so the setup slack of 2997 ns is set by the port budgets of the SDC
+(2 us of output delay), and the hold slack of 0.121 ns is at the fast corner. The routed block has
+282 instances on 7,470 um2. No Magic or KLayout DRC was run on its GDS. The flow's own routing DRC
+and antenna checks found nothing.
 
 ## Conversion plot
 
@@ -142,6 +220,7 @@ loads, which moved it by less than 0.1 dB at tt.
 | dac_block | source half (nA) | 10.002 | 9.985 | 10.017 |
 | dac_block | sink half (nA) | 10.021 | 9.999 | 10.044 |
 | dac_block | net charge per transition, pair average (fC) | 0.041 | 0.022 | 0.058 |
+| dac_block, drawn DAC (dac configuration) | net charge per transition, pair average (fC) | 0.055 | 0.050 | 0.075 |
 | dac_block | noise of the half on WE, 0.1 Hz to 100 Hz (pA rms) | 0.37 to 0.47 | 0.36 to 0.46 | 0.38 to 0.48 |
 | bias_block | power, reference and OTA bias (uW) | 1.08 | 0.96 | 1.20 |
 | comparator_block | wrong decisions at 1 mV and more | 0 | 0 | 0 |
@@ -204,8 +283,11 @@ Merging each group of parallel DAC and bias units into one stack of kit devices 
 took the simulated device count of the five blocks from 794 to 394, and a 256-cycle conversion at tt
 on the schematic from 11 min 34 s to 4 min 52 s of one core, with the same code (the failure note on
 conversion simulation time has both runs). The drawn DAC's extraction keeps every finger and dummy
-(727 devices), so the conversions of the CI run, which simulate the extracted core, cost more again.
-doc/ci_time.md records the CI run's wall and CPU time and the estimate for a 2-core machine.
+(727 devices), and `make dac-merged` merges it back to 247 before simulation. That cut a 300 us
+slice of the typ bench at tt from 198 s to 67 s of ngspice with the same core power to five
+digits, and the dac_block figures of the dac configuration stayed the same to five digits (the
+failure note on the DAC's extracted device count). doc/ci_time.md records the CI run's wall and CPU
+time and the estimate for a 2-core machine.
 
 ## Reference current source
 
@@ -218,21 +300,21 @@ moved the gain estimate from -0.30 %FS to -1.62 %FS.
 ## Error budget
 
 The budget's shares against what the benches measured. Offset and gain are in % of full scale for a
-256-cycle code, taken at the worst corner or sample. Mismatch, conv9 and dac_block figures are from
-the CI run at commit 30ba2fb on the extracted core, the others from the block benches on the
-schematic.
+256-cycle code, taken at the worst corner or sample. Mismatch and conv9 figures are from
+the CI run at commit 53f0879 on the extracted core, the steering charge from dac_block on the drawn
+DAC, the others from the block benches on the schematic.
 
 | Offset source | Share (%FS) | Measured (%FS) | Run |
 |---|---|---|---|
-| DAC imbalance, with the electrode error driving 100 MOhm, under mismatch | 0.65 | 0.21 | mismatch, 90 samples |
+| DAC imbalance, with the electrode error driving 100 MOhm, under mismatch | 0.65 | 0.25 | mismatch, 90 samples |
 | Electrode error alone (1.52 mV into 100 MOhm is 15.2 pA) | 0.25 | 0.08 | mismatch, 90 samples |
 | Leakage into WE at 70 C | 0.1 | 0.005 (0.9 pA) | zero at ff_hot |
-| Steering charge (0.52 fC a transition on the drawn DAC, 26 transitions) and reset release (1.6 fC) | 0.05 | 0.03 | dac_block in the dac configuration, integrator_block at ff_hot |
+| Steering charge (0.075 fC a transition on the drawn DAC, 26 transitions) and reset release (2.2 fC) | 0.05 | 0.008 | dac_block in the dac configuration, inl characterisation at ff_hot |
 | Whole offset error, quantization included | 2.0 | 0.20 | conv9 at ff_hot |
 
 | Gain source | Share (%FS) | Measured (%FS) | Run |
 |---|---|---|---|
-| DAC average against the reference, under mismatch | 0.6 | 0.51 | mismatch at ff_hot, 30 samples |
+| DAC average against the reference, under mismatch | 0.6 | 0.55 | mismatch at ff_hot, 30 samples |
 | Bench reference through 100 GOhm | 0.02 | 0.013 (from 1.34% at 1 GOhm) | dac_block at ff_hot |
 | DAC output resistance, WE against DUMP | 0.1 | 0.001 per 20 mV | dac_block |
 | Whole gain error, quantization included | 2.0 | 0.61 | conv9 at ff_hot |
@@ -248,30 +330,31 @@ schematic.
 | Bias mirror, reference included | 1.5 | 1.08 | bias_block |
 | DAC with its reference | 0.5 | 0.31 | dac_block |
 | Comparator, latch and kit buffers | 0.5 | 0.05 | comparator_block |
-| Sequencer | 2 | not measured | |
-| Analog core as a whole | 16.9 | 19.7 | conv5 |
+| Sequencer with its clock buffer | 2 | 0.13 | power bench |
+| Analog core as a whole | 16.9 | 19.67 | power bench |
+| Whole IP | 18.9 | 19.80 | power bench |
 
 The OTA is 4.6 uW over its share, because the lvt PMOS pair reaches a gm/Id of only 19 to 21 per
-volt and the cascode branches need 1 uA each to keep the gm above 60 uS at ff and 70 C. With the
-sequencer's budgeted 2 uW the total would stay under the limit of 30 uW, but that sum is a budget,
-not a measurement.
+volt and the cascode branches need 1 uA each to keep the gm above 60 uS at ff and 70 C. The
+sequencer takes far less than its share, so the whole IP stays 10 uW under the limit of 30 uW.
 
 The mismatch gain figure at ff_hot uses most of the gain share. The systematic part (-0.30 %FS at
 ff_hot in dac_block) comes from the ib_dac mirror of the bias block and the DAC's own mirrors.
 
-The steering charge of the drawn DAC fits the offset share of a 256-cycle code, but at 0.52 fC a
-transition it is 2.6 times the 0.2 fC that the INL budget of the 1,024-cycle code allows, where
-about 1,000 transitions near mid-scale would move the code by about 2.6 LSB. The inl row waits for the model,
-and the charge stands in signoff/pending.
+| INL source, 1,024-cycle code over +-9 nA | Share (LSB) | Measured (LSB) | Run |
+|---|---|---|---|
+| Residue pattern of the loop with the double layer's lag | 0.65 | 0.53 to 0.58 | inl, steering charge set to zero |
+| Steering charge, 0.2 fC a transition | 1.0 | 0.12 to 0.14 (difference of the two INL figures) | inl |
+| Whole INL | 2.0 | 0.72 | inl at ff_hot |
 
 ## Not measured yet
 
 - The bias mirror and the comparator are not drawn, so the whole-circuit rows simulate them as
   schematics with estimated wire loads.
-- The real-number model, its INL sweep and its agreement with the transistors do not exist yet.
-- The sequencer has its Icarus reset test but not its self-checking bench or its OpenROAD flow.
-- The power figure lacks the sequencer, which draws no current under d_cosim.
 - The crossings were run on the schematic before the blocks were drawn, not on the extracted core.
-- The mismatch samples of the drawn blocks' own configurations were not run.
-- The code of the incremental loop is not strictly monotonic, which an ideal behavioural sweep of
-  this frame showed. No sweep of this design has been run yet.
+- The mismatch samples of the drawn blocks' own configurations were not run, and the spread of the
+  steering charge under mismatch was run on the schematic only.
+- The routed sequencer's GDS had no Magic or KLayout DRC. The power bench uses its synthesized
+  netlist, without the clock tree and the wires of the routed block.
+- The power window leaves out the frame's end, where the code register loads.
+- `make typ`, `make crossings` and the runs outside CI were not rerun on the mended DAC layout.
