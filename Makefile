@@ -168,6 +168,7 @@ sweep: gds $(DAC_MERGED) $(MODEL_VENV)/bin/python
 	tclsh scripts/sweep_summary.tcl build/sweep $(SWEEP_CORNERS) > build/sweep/sweep.md
 	mv build/sweep/sweep.md doc/sweep.md
 	$(MODEL_VENV)/bin/python scripts/plot_inl.py build/sweep doc/plots/inl.png $(SWEEP_CORNERS)
+	$(MODEL_VENV)/bin/python scripts/plot_sweep.py build/sweep doc/plots/sweep.png $(SWEEP_CORNERS)
 
 # matplotlib from PyPI, for the plot alone
 $(MODEL_VENV)/bin/python:
