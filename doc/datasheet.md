@@ -176,7 +176,7 @@ reaches the OTA's output limit from about +10.1 nA and below about -10.2 nA, whe
 Both plots are drawn from the sweep's tables in build/sweep/ by scripts/plot_inl.py and
 scripts/plot_sweep.py, which `make sweep` runs. The second shows each code against the ideal
 N (I_in + 10 nA) / 20 nA, clamped at 0 and 1023, so its slope is the gain error at the corner.
-(about -0.3% at ff_hot, as in dac_block). The ticks at the bottom mark the currents where VOUT sat
+The ticks at the bottom mark the currents where VOUT sat
 at its limit in the frame, and the shaded band is the inl row's range.
 
 The INL budget's steering line assumed about 1,000 transitions in a mid-scale 1,024-cycle code.
