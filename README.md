@@ -36,7 +36,7 @@ The OTA, the DAC and Cint are drawn, and every whole-circuit row below simulates
 netlists with the bias mirror, the comparator and the kit's logic cells as schematics. The DAC's
 extraction is merged back to the schematic's device count before simulation (dummies dropped,
 parallel fingers joined with m and mult). The figures come from one clean-clone run of `.ci/run`
-(`make test`) at commit 53f0879. The mismatch rows give the range of 30 fixed-seed samples at each
+(`make test`) at commit 53f0879, and a second run at 18604bc printed the same figures. The mismatch rows give the range of 30 fixed-seed samples at each
 corner. doc/datasheet.md names the run of every other figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -85,7 +85,8 @@ Other targets, with their run times on this 8-core machine:
 | `make seq`, `make flow` | the sequencer's Verilator testbench with the Icarus reset test, and its OpenROAD flow | 17 s, about 80 s |
 | `make gds`, `make dac-merged`, `make power-netlist` | the three layouts, the merged DAC netlist, the sequencer's gate netlist as kit subcircuits | seconds each |
 
-`make test` took 36 minutes on 8 cores (doc/ci_time.md, with the estimate for 2 cores). `make typ`
+`make test` took 36 and 50 minutes on 8 cores in two clean-clone runs with the same figures
+(doc/ci_time.md, with the estimate for 2 cores). `make typ`
 simulates one frame of the extracted core. It was not timed on the merged DAC netlist, where a
 300 us slice of it took 67 s of ngspice, so we expect about 7 minutes. CI runs `.ci/run`, which installs the Debian packages it uses (make, tcl), checks the tools
 of the image and then calls `make test`.

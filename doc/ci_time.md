@@ -17,9 +17,16 @@ it in ngspice. The longest single runs were the power bench (20 min 13 s), the t
 and the three conv9 runs (12 min 58 s to 13 min 30 s). They ran side by side, eight at a time, so
 each took longer than it would alone.
 
-On a 2-core machine the same run needs about 141 / 2 = 71 minutes of CPU a core. The seven long
-runs alone are about 100 CPU-minutes and pair up in about 55 minutes of wall time, so we estimate
-75 to 85 minutes in all, within CI's limit of 120 minutes.
+A second run of the same kind at commit 18604bc, whose changes after 53f0879 are documents, the
+sweep plot and the sweep's recipe, printed the same figure for every row at every corner and the
+same four SIGNOFF PASS lines. It took 49 min 59 s and 11,912 s of user time (199 CPU-minutes), with
+the power bench at 30 minutes and each conversion bench at 19 to 20 minutes. Nothing else of ours
+ran on the machine then, so we take the spread between the two runs as the machine's own.
+
+On a 2-core machine the same run needs 141 / 2 = 71 to 199 / 2 = 100 minutes of CPU a core. The
+seven long runs (power, conv5 and conv9) hold most of it, and they pair up well on two cores, so we
+estimate 75 to 105 minutes in all. That is within CI's limit of 120 minutes, with a margin of 15
+minutes at the slower machine speed.
 
 ## Earlier runs
 
