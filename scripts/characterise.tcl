@@ -363,25 +363,7 @@ option reltol=1e-5 abstol=1e-14 vntol=1e-7
 set broken = 0
 
 * COARSE STAIRCASE
-save v(q) v(vdd)
-tran 1n 235u 0 10n
-let half = 0.5 * v(vdd)[0]
-let turn = -1
-let k = 0
-while k < 21
-  let t = 29.9e-6 + k * 10e-6
-  let qk = -1
-  meas tran qk find v(q) at=$&t
-  if qk lt -0.5
-    set broken = 1
-  end
-  if qk lt half
-    if turn lt 0
-      let turn = k
-    end
-  end
-  let k = k + 1
-end
+@SCAN@
 if turn lt 1
   echo "trip point outside VREF - 10 mV to VREF + 10 mV"
   set broken = 1
@@ -394,6 +376,20 @@ set fine_start = "$&fine_start"
 alterparam stair_start = $fine_start
 alterparam stair_step = 0.1m
 reset
+@SCAN@
+if turn lt 1
+  echo "trip point not found on the fine staircase"
+  set broken = 1
+end
+let comparator_offset_mv = ($fine_start + turn * 1e-4 - 0.5e-4 - 0.6) * 1e3
+if $broken eq 0
+  echo "comparator_offset_mv = $&comparator_offset_mv"
+end
+.endc
+.end
+}
+    # Both staircases are read the same way: turn is the first level whose decision is 0
+    set scan [string trimright {
 save v(q) v(vdd)
 tran 1n 235u 0 10n
 let half = 0.5 * v(vdd)[0]
@@ -413,18 +409,9 @@ while k < 21
   end
   let k = k + 1
 end
-if turn lt 1
-  echo "trip point not found on the fine staircase"
-  set broken = 1
-end
-let comparator_offset_mv = ($fine_start + turn * 1e-4 - 0.5e-4 - 0.6) * 1e3
-if $broken eq 0
-  echo "comparator_offset_mv = $&comparator_offset_mv"
-end
-.endc
-.end
-}
-    return [string map [list @HEAD@ [head {Characterisation: comparator trip point}] @PWL@ $pwl] $text]
+} "\n"]
+    set scan [string range $scan 1 end]
+    return [string map [list @HEAD@ [head {Characterisation: comparator trip point}] @PWL@ $pwl @SCAN@ $scan] $text]
 }
 
 # Same ngspice settings as the plain decks that signoff runs
@@ -440,9 +427,16 @@ proc characterise::spiceinit {dir} {
 proc characterise::run_deck {name text} {
     global env
     variable expected
-    set dir $env(SIGNOFF_DIR)
-    set deck [file join $dir char_$name.sp]
-    set log [file join $dir char_$name.log]
+    set log [file join $env(SIGNOFF_DIR) char_$name.log]
+    set output [ngspice $env(SIGNOFF_DIR) char_$name $text $name]
+    return [figures $output [dict get $expected $name] $log]
+}
+
+# Writes DIR/STEM.sp, runs it in DIR and returns its log. A non-zero exit or an
+# error line in the log fails, named after WHAT.
+proc characterise::ngspice {dir stem text what} {
+    set deck [file join $dir $stem.sp]
+    set log [file join $dir $stem.log]
     set handle [open $deck w]
     puts -nonewline $handle $text
     close $handle
@@ -451,17 +445,17 @@ proc characterise::run_deck {name text} {
     set status [catch {exec ngspice -b $deck > $log 2>@1} message]
     cd $here
     if {$status} {
-        error "$name deck failed ($message), see $log"
+        error "$what deck failed ($message), see $log"
     }
     set handle [open $log r]
     set output [read $handle]
     close $handle
     foreach line [split $output "\n"] {
         if {[regexp -nocase {^\s*(error|fatal)\y} $line]} {
-            error "$name deck: $line (see $log)"
+            error "$what deck: $line (see $log)"
         }
     }
-    return [figures $output [dict get $expected $name] $log]
+    return $output
 }
 
 proc characterise::run_all {} {

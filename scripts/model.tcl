@@ -167,26 +167,8 @@ proc model::transistor_conversion {dir currents_na} {
     set deck [join [concat [lrange $lines 0 0] \
         [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"] \
         [lrange $lines 1 end]] "\n"]
-    set path [file join $dir conv5.sp]
-    set handle [open $path w]
-    puts -nonewline $handle $deck
-    close $handle
-
-    set log [file join $dir conv5.log]
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b $path > $log 2>@1} message]
-    cd $here
-    if {$status} {
-        error "conversion deck failed ($message), see $log"
-    }
-    set handle [open $log r]
-    set output [read $handle]
-    close $handle
+    set output [characterise::ngspice $dir conv5 $deck conversion]
     foreach line [split $output "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)\y} $line]} {
-            error "conversion deck: $line (see $log)"
-        }
         if {[regexp {^core_power_uw = (\S+)$} $line -> power]} {
             puts "core_power_uw = $power"
         }
