@@ -118,19 +118,21 @@ proc inl::analyse {rows {from_a -Inf} {to_a Inf}} {
         }
     }
 
-    # A code saturated at an end of the range stands for every code that the line puts
-    # beyond it, so its distance from the line counts as INL there.
-    set full_scale 1023
+    # A code held over more than one code width beyond the nearest transition at an end
+    # of the range stands for every code that the line puts beyond it, so its distance
+    # from the line counts as INL there. The span decides, not the code's value, because
+    # the lowest code can be 1 and the highest 1022 when the comparator's offset lies
+    # above the OTA's.
     set ends {}
     lassign [lindex $rows 0] current code
-    set line [expr {$low + ($current - $start) / $width}]
-    if {$code == 0 && $line < 0} {
-        lappend ends [list $code [expr {$code - $line}]]
+    set span [expr {([dict get $levels $low] - $current) / $width}]
+    if {$span > 1.0} {
+        lappend ends [list $code [expr {$span - 1.0}]]
     }
     lassign [lindex $rows end] current code
-    set line [expr {$low + ($current - $start) / $width}]
-    if {$code == $full_scale && $line > $full_scale + 1} {
-        lappend ends [list $code [expr {$full_scale + 1 - $line}]]
+    set span [expr {($current - [dict get $levels $high]) / $width}]
+    if {$span > 1.0} {
+        lappend ends [list $code [expr {1.0 - $span}]]
     }
     foreach end $ends {
         lassign $end code value

@@ -77,6 +77,30 @@ test saturated-2 {a code that reaches 1023 only at the end of the range is no sa
     list [expr {abs([dict get $result inl]) < 1e-9}] [dict get $result saturated]
 } {1 0}
 
+test saturated-3 {a code held at 0 over the first six codes of the range is about +6 LSB} {
+    set result [analyse_text [table_text -6 30 bottom 0]]
+    list [format %.4f [dict get $result inl]] [dict get $result inl_code] [dict get $result saturated]
+} {5.9375 0 1}
+
+test saturated-4 {a lowest code of 1 held over the first six codes is saturation too} {
+    set result [analyse_text [table_text -5 30 bottom 1]]
+    list [format %.4f [dict get $result inl]] [dict get $result inl_code] [dict get $result saturated]
+} {5.9375 1 1}
+
+test saturated-5 {a lowest code of 1 held for less than a code width is no saturation} {
+    set result [analyse_text [table_text 1 30 bottom 1]]
+    list [expr {abs([dict get $result inl]) < 1e-9}] [dict get $result saturated]
+} {1 0}
+
+test saturated-6 {a highest code of 1022 held over the last eight codes is saturation} {
+    set result [analyse_text [table_text 1000 1030 top 1022]]
+    list [format %.4f [dict get $result inl]] [dict get $result inl_code] [dict get $result saturated]
+} {-7.0625 1022 1}
+
+test saturated-7 {the printed figures count a saturated lowest code of 1} {
+    lrange [split [lindex [run_inl [table_text -5 30 bottom 1]] 1] \n] 0 2
+} {{inl_lsb = 5.9375} {inl_signed_lsb = 5.9375} {inl_code = 1}}
+
 # FAULTS THAT MUST FAIL
 test reversed-1 {a reversed DAC sign makes the code fall with the current} {
     set status [catch {analyse_text [table_text 10 40 reverse 1]} message]

@@ -4,7 +4,7 @@
 
 # moves: dict of code -> shift of its transition, in code widths
 proc table_text {first last args} {
-    set options [dict merge {moves {} reverse 0 falls {} step 0.125 top 1023} $args]
+    set options [dict merge {moves {} reverse 0 falls {} step 0.125 top 1023 bottom 0} $args]
     dict with options {}
     set lines [list "current_a code vout_low_v vout_high_v we_error_mv clamped"]
     for {set k 0} {$first + $k * $step <= $last + 1e-9} {incr k} {
@@ -17,6 +17,7 @@ proc table_text {first last args} {
         }
         if {$reverse} {set code [expr {int($last + $first) - $code}]}
         if {$code > $top} {set code $top}
+        if {$code < $bottom} {set code $bottom}
         if {[lsearch -exact -real $falls $current] >= 0} {incr code -1}
         lappend lines [format "%.6e %d 0.5 0.7 0.01 0" $current $code]
     }
