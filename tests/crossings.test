@@ -52,6 +52,13 @@ test table-4 {a figure printed once a frame keeps its values in order} {
     list $status [string match "*| code | 243 / 13 |*" $output]
 } {0 1}
 
+test table-5 {a value measured at every strobe shows its count and range, whatever its order} {
+    set out [file join $scratch strobes]
+    write_log [file join $out spec comparator_block hot] "qend = 1.62\nqend = -2e-6\nqend = 1.62\nqend = 3e-7\nqend = 1.5e-4\nerrors = 0"
+    lassign [run_table $out] status output
+    list $status [string match "*| qend | 5 values, -2e-06 to 1.62 |*| errors | 0 |*" $output]
+} {0 1}
+
 test missing-1 {a folder with no bench runs is refused} {
     lassign [run_table [file join $scratch nothing]] status output
     list $status [string match "*holds no bench runs*" $output]
