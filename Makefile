@@ -15,7 +15,7 @@ SEQ_RTL := rtl/roustat_seq.sv
 signoff_each = @status=0; for config in $(1); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 SEQ_VVP := build/rtl/roustat_seq.vvp
 
-.PHONY: all rtl gds layout typ test tcltest signoff seq-reset crossings power-netlist dac-merged model sweep clean
+.PHONY: all rtl gds layout typ test tcltest signoff seq-reset crossings power-netlist dac-merged model sweep frame1024 clean
 
 all: rtl
 
@@ -68,6 +68,25 @@ crossings: rtl gds $(DAC_MERGED)
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
 	$(SIGNOFF) sim benches/crossings.toml conv9 --corner ss_cold,ff_hot --at conv_reltol=1e-4 --out build/reltol
 	tclsh scripts/crossings_table.tcl build/crossings build/reltol > doc/crossings.md
+
+# 1,024-CYCLE FRAMES
+# The 10-bit code's frame on the extracted core at ff_hot, at +9 nA and at -9 nA, side by
+# side with the characterisation of the same corner, then the model at the same currents
+# with the characterised and with the nominal parameters. About half an hour on three
+# cores. The record goes to doc/frame1024.md.
+FRAME_CORNER := ff_hot
+FRAME_OUT    := build/frame1024
+
+frame1024: rtl gds $(DAC_MERGED)
+	@rm -rf $(FRAME_OUT)
+	@mkdir -p $(FRAME_OUT)
+	@git rev-parse --short HEAD > $(FRAME_OUT)/commit.txt
+	@git status --porcelain --untracked-files=no | grep -q . && echo "with uncommitted changes" >> $(FRAME_OUT)/commit.txt || true
+	$(SIGNOFF) sim benches/frame1024.toml frame1024_pos frame1024_neg model_params --corner $(FRAME_CORNER) --out $(FRAME_OUT)/sim
+	tclsh scripts/model.tcl frame1024 $(FRAME_OUT)/sim $(FRAME_CORNER) \
+		$(FRAME_OUT)/sim/spec/model_params/$(FRAME_CORNER)/roustat_params.svh model/nominal_params.svh \
+		"$$(paste -sd' ' $(FRAME_OUT)/commit.txt)" > $(FRAME_OUT)/frame1024.md
+	mv $(FRAME_OUT)/frame1024.md doc/frame1024.md
 
 # ICARUS RESET TEST
 seq-reset: build/seq/reset_tb.vvp

@@ -33,4 +33,33 @@ test run-1 {a cycle count that the sequencer does not have fails} {
     list $status [string match "*256 or 1024*" $message]
 } {1 1}
 
+# TRANSISTOR CODES OF make frame1024
+proc write_post {out bench text} {
+    set folder [file join $out spec $bench ff_hot]
+    file mkdir $folder
+    set handle [open [file join $folder post.log] w]
+    puts $handle $text
+    close $handle
+}
+
+test frame1024-1 {the code of a transistor frame is read from its post log} {
+    set out [file join $scratch frames]
+    write_post $out frame1024_pos "code = 967\nideal_code = 972.8\ncode_error = -5.8"
+    model::transistor_code $out frame1024_pos ff_hot
+} {967}
+
+test frame1024-2 {a missing post log fails} {
+    set status [catch {model::transistor_code [file join $scratch none] frame1024_pos ff_hot} message]
+    list $status [string match "*no post log*" $message]
+} {1 1}
+
+test frame1024-3 {a post log with two codes or none fails} {
+    set out [file join $scratch frames]
+    write_post $out frame1024_neg "code = 55\ncode = 56"
+    set two [catch {model::transistor_code $out frame1024_neg ff_hot} message]
+    write_post $out frame1024_neg "conv_post: trace holds 0 complete frames"
+    set none [catch {model::transistor_code $out frame1024_neg ff_hot} message]
+    list $two $none [string match "*holds 0 codes*" $message]
+} {1 1 1}
+
 cleanupTests

@@ -25,7 +25,7 @@ xcore vdd 0 vref we vref iref phi1 rst src snk comp vout roustat_core
 * again from tabort to tresume.
 vclk clk 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
 vrstn rstn 0 pwl(0 0 22u 0 22.005u {vdd} {tabort} {vdd} {tabort + 5n} 0 {tresume} 0 {tresume + 5n} {vdd})
-vosr osr 0 0
+vosr osr 0 {osr_long * vdd}
 
 * SEQUENCER
 .model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/roustat_seq.vvp"]
