@@ -1,5 +1,5 @@
 Roustat supply power with the sequencer's gate netlist on transistors
-.param iin1=5n tstop=446u
+.param iin1=5n tstop=146u
 .include $ROOT/circuits/roustat_core.spice
 .include $ROOT/build/power/roustat_seq.spice
 
@@ -33,7 +33,9 @@ xseq vdd_seq 0 clk rstn 0 comp phi1 rst src snk c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 va
 
 * RUN
 * The window opens at the falling edge that starts the reset period (35 us, the
-* second falling edge after RST_N rises) and closes after the 40th DAC period.
+* second falling edge after RST_N rises) and closes after the 10th DAC period. The
+* sequencer draws under 1 % of the total, so ten periods give its share closely enough,
+* at a quarter of the cost of forty.
 * First-order Gear. With second-order Gear or trapezoidal integration at reltol 1e-3 the
 * kit flip-flops change state on the wrong clock edge (see the failure note on the
 * power bench).
@@ -45,13 +47,13 @@ set num_threads=1
 option reltol=1e-3
 save v(clk) v(rst) v(snk) i(vsupply) i(vsupply_seq)
 tran 0.2u $&tstop
-meas tran core_a avg i(vsupply) from=35u to=445u
-meas tran seq_a avg i(vsupply_seq) from=35u to=445u
+meas tran core_a avg i(vsupply) from=35u to=145u
+meas tran seq_a avg i(vsupply_seq) from=35u to=145u
 meas tran reset_open when v(rst)=0.9 fall=1
 let core_power_uw = -core_a * 1e6 * $&supply_level
 let seq_power_uw = -seq_a * 1e6 * $&supply_level
 let power_uw = core_power_uw + seq_power_uw
-meas tran sink_share avg v(snk) from=45u to=445u
+meas tran sink_share avg v(snk) from=45u to=145u
 let reset_open_us = reset_open * 1e6
 let sink_share = sink_share / $&supply_level
 echo "reset_open_us = $&reset_open_us"

@@ -1,6 +1,6 @@
 # Checks that the gate-level sequencer ran the frame of the RTL in the power window:
 # the reset opens at the falling edge 45 us into the run, and at +5 nA about three
-# quarters of the 40 DAC periods sink. A power figure from a sequencer that
+# quarters of the 10 DAC periods sink. A power figure from a sequencer that
 # stalled or counted on the wrong edge would otherwise pass unnoticed.
 
 set log [file join $env(SIGNOFF_DIR) run.log]
