@@ -12,6 +12,19 @@ proc number {value} {
     return [format %.8g $value]
 }
 
+# A SPICE number, which Magic writes with a scale suffix above 1000 (1.00742k),
+# or "" if it is none.
+proc spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(t|g|meg|k|m|u|n|p|f)?$} $text -> mantissa suffix]} {
+        return ""
+    }
+    if {$suffix eq ""} {
+        return $mantissa
+    }
+    return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
+}
+
 # READ
 if {[catch {open $input r} handle]} {
     fail "cannot read $input"
@@ -94,7 +107,7 @@ foreach entry $lines {
                 if {![regexp {^(\w+)=(\S+)$} $pair -> key value]
                         || [set key [string tolower $key]] ni $required
                         || [dict exists $device $key]
-                        || ![string is double -strict $value]} {
+                        || [set value [spice_number $value]] eq ""} {
                     fail "line $count: parameter '$pair' not understood: $line"
                 }
                 dict set device $key $value
