@@ -3,7 +3,7 @@ CONFIG   := signoff/roustat.toml
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-DRAWN    := ota cint dac
+DRAWN    := ota cint dac bias
 GDS      := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(CONFIG) $(DRAWN:%=signoff/%.toml)
 IVERILOG ?= iverilog
@@ -15,7 +15,7 @@ SEQ_RTL := rtl/roustat_seq.sv
 signoff_each = @status=0; for config in $(1); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 SEQ_VVP := build/rtl/roustat_seq.vvp
 
-.PHONY: all rtl gds layout typ test tcltest signoff seq-reset crossings power-netlist dac-merged model sweep clean
+.PHONY: all rtl gds layout typ test tcltest signoff seq-reset crossings power-netlist dac-merged bias-merged model sweep clean
 
 all: rtl
 
@@ -49,12 +49,25 @@ $(DAC_MERGED): build/layout/dac.gds circuits/dac.spice signoff/dac.toml scripts/
 	$(SIGNOFF) extract -D dac_extracted= --out build/extracted/log signoff/dac.toml dac
 	tclsh scripts/merge_extracted.tcl build/extracted/dac.spice $@ vdd vss
 
+# MERGED BIAS NETLIST
+# The same merge for the bias mirror, whose two units of each mirror are one stack
+# with m and mult in the schematic.
+BIAS_MERGED := build/extracted/bias_merged.spice
+
+bias-merged: $(BIAS_MERGED)
+
+$(BIAS_MERGED): build/layout/bias.gds circuits/bias.spice signoff/bias.toml scripts/merge_extracted.tcl
+	$(SIGNOFF) extract -D bias_extracted= --out build/extracted/log signoff/bias.toml bias
+	tclsh scripts/merge_extracted.tcl build/extracted/bias.spice $@ vdd vss
+
+MERGED := $(DAC_MERGED) $(BIAS_MERGED)
+
 # DRC, LVS, extraction and each drawn block's own row
-layout: gds rtl $(DAC_MERGED)
+layout: gds rtl $(MERGED)
 	$(call signoff_each,$(DRAWN:%=signoff/%.toml))
 
 # TYPICAL CONVERSION
-typ: rtl gds $(DAC_MERGED)
+typ: rtl gds $(MERGED)
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt
 
 # CROSSINGS
@@ -64,7 +77,7 @@ typ: rtl gds $(DAC_MERGED)
 CROSSING_CORNERS := ss_0c_1v62_rclow,ff_70c_1v62_rchigh,sf_0c_1v62,fs_70c_1v62
 CROSSING_BENCHES := ota_block integrator_block dac_block comparator_block bias_block pm noise mismatch zero conv9
 
-crossings: rtl gds $(DAC_MERGED)
+crossings: rtl gds $(MERGED)
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
 	$(SIGNOFF) sim benches/crossings.toml conv9 --corner ss_cold,ff_hot --at conv_reltol=1e-4 --out build/reltol
 	tclsh scripts/crossings_table.tcl build/crossings build/reltol > doc/crossings.md
@@ -148,13 +161,13 @@ MODEL_CURRENTS := -10.5 -9 -5 0 5 9 10.5
 SWEEP_CORNERS  := tt ss_cold ff_hot
 MODEL_VENV     := build/venv
 
-model: gds $(DAC_MERGED)
+model: gds $(MERGED)
 	$(SIGNOFF) sim $(CONFIG) model_params --corner tt --out build/model/sim
 	cat build/model/sim/spec/model_params/tt/roustat_params.svh
 	tclsh scripts/model.tcl table build/model/sim/spec/model_params/tt/roustat_params.svh \
 		build/model/codes_tt.txt -cycles 1024 -currents $(MODEL_CURRENTS)
 
-sweep: gds $(DAC_MERGED) $(MODEL_VENV)/bin/python
+sweep: gds $(MERGED) $(MODEL_VENV)/bin/python
 	@mkdir -p build/sweep
 	@(git rev-parse --short HEAD; git status --porcelain --untracked-files=no | head -1) > build/sweep/commit.txt
 	@for corner in $(SWEEP_CORNERS); do \
@@ -179,10 +192,10 @@ $(MODEL_VENV)/bin/python:
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: rtl gds power-netlist $(DAC_MERGED)
+signoff: rtl gds power-netlist $(MERGED)
 	$(call signoff_each,$(CONFIGS))
 
-test: tcltest rtl gds power-netlist $(DAC_MERGED)
+test: tcltest rtl gds power-netlist $(MERGED)
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	$(call signoff_each,$(CONFIGS))

@@ -12,10 +12,6 @@ xdac ib_dac iref vss vss bias_unit2
 xmota1 ota1 iref vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=20 ad=2.755 as=2.755 pd=19.58 ps=19.58
 xmota2 ib_ota iref ota1 vss sky130_fd_pr__nfet_01v8 w=9.5 l=20 ad=2.755 as=2.755 pd=19.58 ps=19.58
 
-* WIRE ESTIMATES
-cwiref iref vss 5f
-cwdac ib_dac vss 3f
-cwota ib_ota vss 3f
 .ends bias
 
 * UNIT PAIR

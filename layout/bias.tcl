@@ -1,0 +1,411 @@
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bias.tcl
+# Device cells are saved under build/layout/bias_mag, the layout goes to build/layout/bias.gds.
+
+set root [pwd]
+file delete -force build/layout/bias_mag
+file mkdir build/layout/bias_mag
+cd build/layout/bias_mag
+
+# HELPERS
+proc g {v} {
+    return [format %.3f [expr {round($v * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# straight wire of the given width between two points on one axis
+proc wire {layer x1 y1 x2 y2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $h}] $y1 [expr {$x1 + $h}] $y2
+    } elseif {$y1 == $y2} {
+        rect $layer $x1 [expr {$y1 - $h}] $x2 [expr {$y1 + $h}]
+    } else {
+        error "wire ($x1 $y1) ($x2 $y2) is not straight"
+    }
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Contacts of a generated device, read from its saved cell: S/D contacts are
+# taller than the 0.17 um gate contacts.
+proc contacts {cell} {
+    set sd {}
+    set gates {}
+    set file [open $cell.mag]
+    set section ""
+    set unit 0.01
+    foreach line [split [read $file] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {set unit [expr {0.01 * $a / $b}]}
+        if {[regexp {^<< (\S+) >>} $line -> section]} continue
+        if {$section ne "viali" || ![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
+        set x [expr {($x1 + $x2) * $unit / 2.0}]
+        set y [expr {($y1 + $y2) * $unit / 2.0}]
+        if {($y2 - $y1) * $unit < 0.2} {
+            lappend gates [list $x $y]
+        } else {
+            lappend sd [list $x $y]
+        }
+    }
+    close $file
+    return [list $sd $gates]
+}
+
+proc unique {values} {
+    set out {}
+    foreach v [lsort -real $values] {
+        if {![llength $out] || $v - [lindex $out end] > 0.01} {lappend out $v}
+    }
+    return $out
+}
+
+# Make a kit device, place its origin at (x, y) and return its contact grid.
+proc device {type x y args} {
+    set cell [magic::gencell_makecell sky130::$type {*}$args]
+    load $cell
+    save $cell
+    load bias
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    getcell $cell child 0 0
+    lassign [contacts $cell] sd gates
+    set xs {}
+    set ys {}
+    foreach c $sd {lappend xs [expr {[lindex $c 0] + $x}]; lappend ys [expr {[lindex $c 1] + $y}]}
+    set gys {}
+    foreach c $gates {lappend gys [expr {[lindex $c 1] + $y}]}
+    return [dict create cols [unique $xs] rows [unique $ys] grows [unique $gys]]
+}
+
+# Every drop runs on metal 2 from a terminal up to its net's bus in the channel.
+set drops {}
+proc drop {net x y {from m1}} {
+    global drops
+    if {$from eq "m1"} {via1 $x $y}
+    lappend drops [list $net $x $y]
+}
+
+# Substrate tie strip along x1..x2, bottom edge at y; returns its centre line
+proc tap {x1 x2 y} {
+    rect psubdiff $x1 $y $x2 [expr {$y + 0.6}]
+    rect psubdiffcont [expr {$x1 + 0.2}] [expr {$y + 0.215}] [expr {$x2 - 0.2}] [expr {$y + 0.385}]
+    rect locali [expr {$x1 + 0.12}] [expr {$y + 0.135}] [expr {$x2 - 0.12}] [expr {$y + 0.465}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y + 0.215}] [expr {$x2 - 0.2}] [expr {$y + 0.385}]
+    rect metal1 [expr {$x1 + 0.14}] [expr {$y + 0.155}] [expr {$x2 - 0.14}] [expr {$y + 0.445}]
+    return [expr {$y + 0.3}]
+}
+
+# metal-1 stub from a contact column to a via
+proc stub {x1 y x2} {
+    wire metal1 [expr {$x1 - ($x2 > $x1 ? 0.115 : -0.115)}] $y [expr {$x2 + ($x2 > $x1 ? 0.16 : -0.16)}] $y 0.3
+}
+
+# Give each net its own track: the first at x0, the next ones step further out.
+proc track {tracksvar net x0 step} {
+    upvar $tracksvar tracks
+    if {![dict exists $tracks $net]} {
+        dict set tracks $net [expr {$x0 + $step * [dict size $tracks]}]
+    }
+    return [dict get $tracks $net]
+}
+
+load bias
+tech unlock *
+snap internal
+
+
+# MIRROR ARRAY
+# Two columns of nf-finger stacks. A row holds a half unit in each column, and
+# the right half of a row continues the left half of the same row, so a pattern
+# that reads the same both ways puts every group's centroid at the array's
+# centre. D rows are dummies and | is a substrate tie strip across the array.
+# Every row is a generator cell of its own, because rows of one cell share their
+# gate poly and the groups are wired like the schematic's instances:
+# groups: letter -> {drain gate source tie}, where tie is the offset of the
+# metal-2 tracks that join the series nodes of a group's units (so that LVS sees
+# the parallel devices of the schematic), or "" for a single unit.
+proc mirror_array {type w l nf pattern groups c0 y gap supply} {
+    set half [expr {(($nf - 1) * ($l + 0.29) + $l + 0.58) / 2.0}]
+    set xleft [expr {$c0 + $half - 0.145}]
+    set xright [expr {$xleft + 2 * $half - 0.29 + $gap}]
+
+    # rows and tie strips, bottom to top
+    # A tie strip keeps 0.3 um from the gate poly on both sides, so every row sees
+    # the same edge, and rows side by side keep 0.38 um of poly space.
+    set letters {}
+    set ys {}
+    set tapys {}
+    set edge [expr {$y - 0.3}]
+    set previous |
+    foreach item [list | {*}$pattern |] {
+        if {$item eq "|"} {
+            lappend tapys [expr {$edge + 0.3}]
+            set edge [expr {$edge + 0.3 + 0.6}]
+        } else {
+            set space [expr {$previous eq "|" ? 0.3 : 0.38}]
+            set yrow [expr {$edge + $space + 0.44 + $w / 2.0}]
+            lappend letters $item
+            lappend ys $yrow
+            set edge [expr {$yrow + $w / 2.0 + 0.44}]
+        }
+        set previous $item
+    }
+
+    set grows {}
+    foreach letter $letters yrow $ys {
+        set left [device $type $xleft $yrow w $w l $l nf $nf m 1 guard 0]
+        set right [device $type $xright $yrow w $w l $l nf $nf m 1 guard 0]
+        lappend grows [dict get $left grows]
+    }
+    set lc [dict get $left cols]
+    set rc [dict get $right cols]
+    set c0 [lindex $lc 0]
+    set cend [lindex $rc end]
+    set rows [llength $letters]
+
+    # taps
+    set ytaps {}
+    foreach yt $tapys {
+        lappend ytaps [tap [expr {$c0 - 0.5}] [expr {$cend + 0.5}] $yt]
+    }
+
+    # gates: both contact rows of a row to its group's gate track
+    set gatex {}
+    set gatey {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set letter [lindex $letters $r]
+        if {$letter eq "D"} continue
+        set net [lindex [dict get $groups $letter] 1]
+        set xg [track gatex $net [expr {$c0 - 2.0}] -0.8]
+        foreach gy [lindex $grows $r] {
+            wire metal1 [expr {$xg - 0.16}] $gy [expr {$cend - 0.2}] $gy 0.23
+            via1 $xg $gy
+            dict lappend gatey $net $gy
+        }
+    }
+    dict for {net yl} $gatey {
+        set xg [dict get $gatex $net]
+        set yl [lsort -real $yl]
+        wire metal2 $xg [lindex $yl 0] $xg [lindex $yl end]
+        drop $net $xg [lindex $yl end] m2
+    }
+
+    # supply track over the first contact column: supply sources, dummies and taps
+    set supplyy $ytaps
+    set sourcex {}
+    set sourcey {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set letter [lindex $letters $r]
+        set yy [lindex $ys $r]
+        if {$letter eq "D" || [lindex [dict get $groups $letter] 2] eq $supply} {
+            lappend supplyy $yy
+            via1 $c0 $yy
+            continue
+        }
+        set net [lindex [dict get $groups $letter] 2]
+        set xs [track sourcex $net [expr {$c0 - 1.3}] -0.7]
+        stub $c0 $yy $xs
+        via1 $xs $yy
+        dict lappend sourcey $net $yy
+    }
+    set supplyy [lsort -real $supplyy]
+    wire metal2 $c0 [lindex $supplyy 0] $c0 [lindex $supplyy end]
+    drop $supply $c0 [lindex $supplyy end] m2
+
+    # sources on other nets
+    dict for {net yl} $sourcey {
+        set xs [dict get $sourcex $net]
+        set yl [lsort -real $yl]
+        wire metal2 $xs [lindex $yl 0] $xs [lindex $yl end]
+        drop $net $xs [lindex $yl end] m2
+    }
+
+    # dummies: every node and gate on the supply
+    set xdummy [expr {$c0 - 0.8}]
+    for {set r 0} {$r < $rows} {incr r} {
+        if {[lindex $letters $r] ne "D"} continue
+        wire metal1 [expr {$xdummy - 0.115}] [lindex $ys $r] $cend [lindex $ys $r] 0.3
+        lassign [lindex $grows $r] ga gb
+        wire metal1 $xdummy $ga $xdummy $gb 0.23
+        foreach gy [list $ga $gb] {
+            wire metal1 [expr {$xdummy - 0.115}] $gy [expr {$cend - 0.2}] $gy 0.23
+        }
+    }
+
+    # drain tracks beyond the right column
+    set drainx {}
+    set drainy {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set letter [lindex $letters $r]
+        if {$letter eq "D"} continue
+        set net [lindex [dict get $groups $letter] 0]
+        set xd [track drainx $net [expr {$cend + 1.5}] 1.0]
+        set yy [lindex $ys $r]
+        stub $cend $yy $xd
+        via1 $xd $yy
+        dict lappend drainy $net $yy
+    }
+    dict for {net yl} $drainy {
+        set xd [dict get $drainx $net]
+        set yl [lsort -real $yl]
+        wire metal2 $xd [lindex $yl 0] $xd [lindex $yl end]
+        drop $net $xd [lindex $yl end] m2
+    }
+
+    # node ties; the gap node is tied on the right column's first contact
+    set nodecols [concat [lrange $lc 1 end-1] [lrange $rc 0 end-1]]
+    dict for {letter spec} $groups {
+        set offset [lindex $spec 3]
+        if {$offset eq ""} continue
+        foreach xc $nodecols {
+            set xt [expr {$xc + $offset}]
+            set yl {}
+            for {set r 0} {$r < $rows} {incr r} {
+                if {[lindex $letters $r] ne $letter} continue
+                set yy [lindex $ys $r]
+                stub $xc $yy $xt
+                via1 $xt $yy
+                lappend yl $yy
+            }
+            wire metal2 $xt [lindex $yl 0] $xt [lindex $yl end]
+        }
+    }
+
+    # the gap: each row joins its two halves
+    set xl [lindex $lc end]
+    set xr0 [lindex $rc 0]
+    for {set r 0} {$r < $rows} {incr r} {
+        if {[lindex $letters $r] eq "D"} continue
+        wire metal1 [expr {$xl - 0.115}] [lindex $ys $r] [expr {$xr0 + 0.115}] [lindex $ys $r] 0.3
+    }
+
+    set left [expr {[tcl::mathfunc::min {*}[dict values $gatex] {*}[dict values $sourcex] $c0] - 0.5}]
+    set right [expr {[tcl::mathfunc::max {*}[dict values $drainx]] + 0.5}]
+    return [dict create left $left right $right bottom [expr {[lindex $tapys 0] - 0.5}] \
+                top [expr {[lindex $tapys end] + 1.1}]]
+}
+
+# SERIES STACK
+# nf fingers in series on one gate net, with a substrate tie strip below.  The
+# source and drain leave sideways and the gate from its upper contact row.
+proc stack {type w l nf x0 y snet gnet dnet supply} {
+    set half [expr {(($nf - 1) * ($l + 0.29) + $l + 0.58) / 2.0}]
+    set dev [device $type [expr {$x0 + $half - 0.145}] $y w $w l $l nf $nf m 1 guard 0]
+    set cols [dict get $dev cols]
+    set yy [lindex [dict get $dev rows] 0]
+    set c0 [lindex $cols 0]
+    set cend [lindex $cols end]
+
+    set gy [lindex [dict get $dev grows] end]
+    wire metal1 [expr {$c0 + 0.165}] $gy [expr {$cend - 0.165}] $gy 0.23
+    set xg [expr {$c0 + 0.145 + $l / 2.0}]
+    wire metal1 $xg [expr {$gy - 0.05}] $xg [expr {$gy + 0.76}] 0.23
+    drop $gnet $xg [expr {$gy + 0.6}]
+
+    set xs [expr {$c0 - 0.8}]
+    stub $c0 $yy $xs
+    drop $snet $xs $yy
+    stub $cend $yy [expr {$cend + 0.8}]
+    drop $dnet [expr {$cend + 0.8}] $yy
+
+    set ytap [tap [expr {$c0 - 1.2}] [expr {$cend + 0.5}] [expr {$yy - $w / 2.0 - 1.34}]]
+    drop $supply $xs $ytap
+    return [dict create cols $cols row $yy right [expr {$cend + 1.5}]]
+}
+
+# DEVICES
+# Reference diode units (A) and DAC reference units (B) in one array, ABBA
+set array [mirror_array sky130_fd_pr__nfet_01v8 10 20 10 {D A | B B | A D} \
+               {A {iref iref vss 1.0} B {ib_dac iref vss 2.0}} 5.0 2.0 5.0 vss]
+
+# OTA bias stack beside the array, level with its upper rows
+set ota [stack sky130_fd_pr__nfet_01v8 9.5 20 2 [expr {[dict get $array right] + 3.0}] \
+             [expr {[dict get $array top] - 12.0}] vss iref ib_ota vss]
+
+# CHANNEL
+# One metal-3 bus a net above the devices, bottom to top
+set order {vss iref ib_dac ib_ota}
+set ychannel [expr {[dict get $array top] + 1.5}]
+set bus {}
+set k 0
+foreach net $order {
+    dict set bus $net [expr {$ychannel + $k}]
+    incr k
+}
+set yvdd [expr {$ychannel + $k}]
+
+# drops must not overlap on metal 2
+set spans {}
+foreach d $drops {
+    lassign $d net x y
+    if {![dict exists $bus $net]} {error "no bus for $net"}
+    set yb [dict get $bus $net]
+    lappend spans [list $x [expr {min($y, $yb)}] [expr {max($y, $yb)}] $net]
+}
+set spans [lsort -real -index 0 $spans]
+for {set i 0} {$i < [llength $spans]} {incr i} {
+    lassign [lindex $spans $i] xa ya0 ya1 na
+    for {set j [expr {$i + 1}]} {$j < [llength $spans]} {incr j} {
+        lassign [lindex $spans $j] xb yb0 yb1 nb
+        if {$xb - $xa >= 0.7} break
+        if {$na ne $nb && $yb0 < $ya1 + 0.5 && $ya0 < $yb1 + 0.5} {
+            error "drops of $na and $nb overlap at x = $xa"
+        }
+    }
+}
+
+set reach {}
+foreach d $drops {
+    lassign $d net x y
+    set yb [dict get $bus $net]
+    wire metal2 $x $y $x $yb
+    via2 $x $yb
+    dict lappend reach $net $x
+}
+
+# PORTS
+# Every port bus starts at the left edge, and vdd, which no device uses, crosses the block.
+set xleft [dict get $array left]
+set xright [dict get $ota right]
+set ports {vdd vss iref ib_ota ib_dac}
+dict set reach vdd $xright
+dict set bus vdd $yvdd
+dict for {net xs} $reach {
+    set yb [dict get $bus $net]
+    set xend [tcl::mathfunc::max {*}$xs]
+    wire metal3 $xleft $yb [expr {$xend + 0.2}] $yb 0.4
+    if {$net in $ports} {
+        box [g $xleft]um [g [expr {$yb - 0.15}]]um [g [expr {$xleft + 0.3}]]um [g [expr {$yb + 0.15}]]um
+        label $net c metal3
+    }
+}
+
+# CHECK AND WRITE
+select top cell
+drc check
+drc catchup
+puts "DRC [drc list count total]"
+set bbox [box values]
+puts "BBOX $bbox"
+lassign $bbox x1 y1 x2 y2
+puts [format "AREA %.1f x %.1f um = %.0f um2" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}] \
+          [expr {($x2 - $x1) * ($y2 - $y1) * 0.005 * 0.005}]]
+save bias
+cd $root
+gds write build/layout/bias.gds
+quit -noprompt
