@@ -130,15 +130,15 @@ snap internal
 
 
 # MIRROR ARRAY
-# Two columns of nf-finger stacks. A row holds a half unit in each column, and
-# the right half of a row continues the left half of the same row, so a pattern
-# that reads the same both ways puts every group's centroid at the array's
-# centre. D rows are dummies and | is a substrate tie strip across the array.
-# Every row is a generator cell of its own, because rows of one cell share their
-# gate poly and the groups are wired like the schematic's instances:
-# groups: letter -> {drain gate source tie}, where tie is the offset of the
-# metal-2 tracks that join the series nodes of a group's units (so that LVS sees
-# the parallel devices of the schematic), or "" for a single unit.
+# Two columns of nf-finger stacks, a half unit of each row in each column, joined
+# across the gap. A pattern that reads the same both ways puts every group's
+# centroid at the array's centre. D rows are dummies, and | is a substrate tie
+# strip, which keeps every diffusion within 15 um of a tap (LU.2).
+# Each row is a generator cell of its own, because the rows of one cell share
+# their gate poly, and every group is wired like its schematic instance, gate
+# included: letter -> {drain gate source tie}. The series nodes of a group's
+# units are joined by metal-2 tracks at the tie offset, so that LVS sees the
+# schematic's parallel devices.
 proc mirror_array {type w l nf pattern groups c0 y gap supply} {
     set half [expr {(($nf - 1) * ($l + 0.29) + $l + 0.58) / 2.0}]
     set xleft [expr {$c0 + $half - 0.145}]
