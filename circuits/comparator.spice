@@ -63,16 +63,4 @@ xqb2p qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26
 xqb1n qb setb nqb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xqb2n nqb q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* WIRE ESTIMATES
-cwclkb clkb vss 3f
-cwtail tail vss 2f
-cwda da vss 2f
-cwdb db vss 2f
-cwouta outa vss 2f
-cwoutb outb vss 2f
-cwseta seta vss 1f
-cwsetb setb vss 1f
-cwq q vss 1f
-cwqb qb vss 1f
-
 .ends comparator
