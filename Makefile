@@ -3,7 +3,7 @@ CONFIG   := signoff/roustat.toml
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-DRAWN    := ota cint dac
+DRAWN    := ota cint dac comparator
 GDS      := $(DRAWN:%=build/layout/%.gds)
 CONFIGS  := $(CONFIG) $(DRAWN:%=signoff/%.toml)
 IVERILOG ?= iverilog
