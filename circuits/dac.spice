@@ -3,8 +3,9 @@
 * REFERENCE DIODE
 * ten 10 nA units, 400 um long for 0.24% matching and low flicker, merged into one stack
 xref pref iref vdd vdd dac_punit10
-* cascoded diode so the units see the drain voltage of the halves
-xmcref iref vcp pref vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Cascoded diode. The cascode is ten of the halves' own in parallel, so that it runs at
+* their current density and pref sits at psrc. A single one left pref 0.1 V higher.
+xmcref iref vcp pref vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10
 
 * SOURCE HALF
 xsrc psrc iref vdd vdd dac_punit
@@ -19,8 +20,10 @@ xmdmsrc dump srcp pcom vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 a
 * SINK REFERENCE
 * four PMOS units feed four NMOS units, so the sink half sees a 4:1 NMOS mirror
 xmid pmid iref vdd vdd dac_punit4
-xmcmidp nmidd vcp pmid vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcmidn nmidd vcn nmid vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each cascode is four of the halves' own, so that pmid sits at psrc and nmid at nsnk.
+* With one device each the sink half ran 0.2 to 0.6 % strong.
+xmcmidp nmidd vcp pmid vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xmcmidn nmidd vcn nmid vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 * 800 um NMOS stacks, because NMOS matches worse than PMOS at the same length
 xnd nmid nmidd vss vss dac_nunit4
 

@@ -344,8 +344,6 @@ proc small {type x y w l sdl gnet sdr {reach {0.6 0.6}}} {
     return [list [expr {$xb + 0.6}] [expr {$yy + $w / 2.0 + 0.2}]]
 }
 
-# Narrow diode stack: m = 1 runs c0 to cend, m = 2 folds at cend.  The gate
-# leaves from the lower contact row, bridged across the fingers.
 # One row of small devices, side by side from x, each given as type w l sdl gnet sdr reach.
 # Returns the x after the last device and the top of each device.
 proc small_row {x y devices} {
@@ -358,6 +356,8 @@ proc small_row {x y devices} {
     return [list $x $tops]
 }
 
+# Narrow diode stack: m = 1 runs c0 to cend, m = 2 folds at cend.  The gate
+# leaves from the lower contact row, bridged across the fingers.
 proc chain {type w l nf m x0 y snet dnet} {
     set half [expr {(($nf - 1) * ($l + 0.29) + $l + 0.58) / 2.0}]
     set dev [device $type [expr {$x0 + $half - 0.145}] $y w $w l $l nf $nf m $m guard 0 poverlap 1]
@@ -388,6 +388,44 @@ proc chain {type w l nf m x0 y snet dnet} {
     return [list [expr {$cend + 2.0}] [lindex [dict get $dev grows] end]]
 }
 
+# Parallel fingers from x0, nf even.  The source columns, both ends included, meet
+# on a metal-2 track across the upper part of the fingers and drop beside the first
+# column.  The drain columns meet on a track across the lower part and drop from the
+# last of them.  The gate leaves as in chain.
+proc parallel {type w l nf x0 y snet gnet dnet} {
+    set half [expr {(($nf - 1) * ($l + 0.29) + $l + 0.58) / 2.0}]
+    set dev [device $type [expr {$x0 + $half - 0.145}] $y w $w l $l nf $nf m 1 guard 0 poverlap 1]
+    set cols [dict get $dev cols]
+    set yy [lindex [dict get $dev rows] 0]
+    set c0 [lindex $cols 0]
+    set cend [lindex $cols end]
+
+    set gy [lindex [dict get $dev grows] 0]
+    wire metal1 [expr {$c0 + 0.165}] $gy [expr {$cend - 0.165}] $gy 0.23
+    set xg [expr {$c0 + 0.145 + $l / 2.0}]
+    wire metal1 $xg [expr {$gy + 0.05}] $xg [expr {$gy - 0.76}] 0.23
+    drop $gnet $xg [expr {$gy - 0.6}]
+
+    set ys [expr {$yy + $w / 2.0 - 0.8}]
+    set yd [expr {$yy - $w / 2.0 + 0.8}]
+    set xs [expr {$c0 - 0.8}]
+    set drains {}
+    for {set k 0} {$k < [llength $cols]} {incr k} {
+        set xc [lindex $cols $k]
+        if {$k % 2} {
+            via1 $xc $yd
+            lappend drains $xc
+        } else {
+            via1 $xc $ys
+        }
+    }
+    wire metal2 [expr {$xs - 0.15}] $ys $cend $ys
+    drop $snet $xs $ys m2
+    wire metal2 [lindex $drains 0] $yd [lindex $drains end] $yd
+    drop $dnet [lindex $drains end] $yd m2
+    return [list [expr {$cend + 0.6}] [lindex [dict get $dev grows] end]]
+}
+
 # ARRAYS
 # NMOS: the four sink-reference units (N), the sink unit (K), the cascode-bias unit (P)
 set nmos [unit_array sky130_fd_pr__nfet_01v8 2 20 20 {D N N K P N N D} \
@@ -401,11 +439,13 @@ set pmos [unit_array sky130_fd_pr__pfet_01v8 2 20 10 {D R M R R R M R S B R M R 
 set ydev 60.0
 set xgroup [expr {[dict get $pmos right] + 6.0}]
 lassign [chain sky130_fd_pr__pfet_01v8 0.42 20 10 2 [expr {$xgroup + 3.0}] $ydev vdd vcp] x top1
-set x [expr {$x + 1.3}]
 set tops [list $top1]
+# cascodes of the reference and the sink reference, ten and four fingers of the halves' device
+lassign [parallel sky130_fd_pr__pfet_01v8 4 1 10 [expr {$x + 1.5}] $ydev pref vcp iref] x top
+lappend tops $top
+lassign [parallel sky130_fd_pr__pfet_01v8 4 1 4 [expr {$x + 1.5}] $ydev pmid vcp nmidd] x top
+lappend tops $top
 lassign [small_row $x $ydev {
-    sky130_fd_pr__pfet_01v8     4    1    pref  vcp   iref  {0.6 0.6}
-    sky130_fd_pr__pfet_01v8     4    1    pmid  vcp   nmidd {0.6 0.6}
     sky130_fd_pr__pfet_01v8     4    1    psrc  vcp   pcom  {0.6 0.6}
     sky130_fd_pr__pfet_01v8     0.84 0.15 vdd   src   srcn  {0.6 0.6}
     sky130_fd_pr__pfet_01v8     0.84 0.15 vdd   srcn  srcp  {0.6 0.6}
@@ -428,9 +468,10 @@ lassign [small_row $xgroup $ydev {
     sky130_fd_pr__nfet_01v8     0.42 0.15 srcp  srcn  vss   {0.6 0.6}
     sky130_fd_pr__nfet_01v8     0.42 0.15 snkn  snk   vss   {0.6 0.6}
     sky130_fd_pr__nfet_01v8     0.42 0.15 snkp  snkn  vss   {0.6 0.6}
-    sky130_fd_pr__nfet_01v8     4    1    nmidd vcn   nmid  {0.6 0.6}
     sky130_fd_pr__nfet_01v8     4    1    ncom  vcn   nsnk  {0.6 0.6}
 }] x tops
+lassign [parallel sky130_fd_pr__nfet_01v8 4 1 4 [expr {$x + 1.5}] $ydev nmid vcn nmidd] x top
+lappend tops $top
 lassign [chain sky130_fd_pr__nfet_01v8 0.5 20 10 1 [expr {$x + 1.5}] $ydev vss vcn] x top
 lappend tops $top
 set ytapn [tap p $xgroup $x [expr {[tcl::mathfunc::max {*}$tops] + 0.6}]]
