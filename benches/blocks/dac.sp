@@ -101,8 +101,10 @@ echo "noise_snk_pa = $&noise_snk_pa"
 * MATCHING ESTIMATES
 let offset_pct = ($i_snk_na - $i_src_na) / 2 / 20 * 100
 let gain_pct = (20 / ($i_src_na + $i_snk_na) - 1) * 100
+let half_difference_na = $i_snk_na - $i_src_na
 echo "offset_pct = $&offset_pct"
 echo "gain_pct = $&gain_pct"
+echo "half_difference_na = $&half_difference_na"
 
 * CHARGE PER TRANSITION
 * Each window runs from 1 us before an edge to 4 us after it. The charge that the
