@@ -41,6 +41,13 @@ xdiodep vcp vcp vdd vdd dac_pdiode
 xbiasn vcn iref vdd vdd dac_punit
 xdioden vcn vcn vss vss dac_ndiode
 
+* START-UP
+* The cascode bias is a loop with a zero-current state. With vcp near VDD xmcmidp is off,
+* nmidd stays at 0 V and xbiasp never pulls vcp down. This NMOS then passes the sink
+* reference's own current around xmcmidp. It is off once vcp has fallen below nmidd, and
+* as a bypass of the cascode it draws nothing from the supply even when it leaks.
+xmstart pmid vcp nmidd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * SWITCH DRIVERS
 * minimum inverters, the second stage makes the complementary phase
 xmdrv1n srcn src vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -472,6 +472,10 @@ lassign [small_row $xgroup $ydev {
 }] x tops
 lassign [parallel sky130_fd_pr__nfet_01v8 4 1 4 [expr {$x + 1.5}] $ydev nmid vcn nmidd] x top
 lappend tops $top
+lassign [small_row $x $ydev {
+    sky130_fd_pr__nfet_01v8     0.42 1    pmid  vcp   nmidd {0.6 0.6}
+}] x more
+lappend tops {*}$more
 lassign [chain sky130_fd_pr__nfet_01v8 0.5 20 10 1 [expr {$x + 1.5}] $ydev vss vcn] x top
 lappend tops $top
 set ytapn [tap p $xgroup $x [expr {[tcl::mathfunc::max {*}$tops] + 0.6}]]
@@ -536,13 +540,23 @@ foreach d $drops {
     via2 $x $yb
     dict lappend reach $net $x
 }
+# The VDD and VSS buses run on past the last drive drop.  A bias bus that reaches
+# further right would otherwise be the drive buses' nearest neighbour there, and
+# the snk bus alone coupled 0.4 fF into pmid that way.
+set drives {src snk srcn srcp snkn snkp}
+set drive_end 0.0
+foreach net $drives {
+    set drive_end [tcl::mathfunc::max $drive_end {*}[dict get $reach $net]]
+}
 set ports {vdd vss iref we dump src snk}
 dict for {net xs} $reach {
     set xs [lsort -real $xs]
     set x0 [lindex $xs 0]
+    set x1 [lindex $xs end]
     if {$net in {vdd vss iref}} {set x0 1.0}
+    if {$net in {vdd vss}} {set x1 [tcl::mathfunc::max $x1 [expr {$drive_end + 1.0}]]}
     set yb [dict get $bus $net]
-    wire metal3 [expr {$x0 - 0.2}] $yb [expr {[lindex $xs end] + 0.2}] $yb 0.4
+    wire metal3 [expr {$x0 - 0.2}] $yb [expr {$x1 + 0.2}] $yb 0.4
     if {$net in $ports} {
         box [g [expr {$x0 - 0.1}]]um [g [expr {$yb - 0.15}]]um [g [expr {$x0 + 0.1}]]um [g [expr {$yb + 0.15}]]um
         label $net c metal3
