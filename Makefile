@@ -62,7 +62,7 @@ typ: rtl gds $(DAC_MERGED)
 # temperature and passives apart from the process, then conv9 at reltol 1e-4. About 25
 # minutes on 8 cores. The figures are collected into doc/crossings.md.
 CROSSING_CORNERS := ss_0c_1v62_rclow,ff_70c_1v62_rchigh,sf_0c_1v62,fs_70c_1v62
-CROSSING_BENCHES := ota_block integrator_block dac_block comparator_block bias_block pm noise mismatch zero conv9
+CROSSING_BENCHES := ota_block integrator_block dac_block comparator_block bias_block pm noise mismatch zero startup conv9
 
 crossings: rtl gds $(DAC_MERGED)
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
