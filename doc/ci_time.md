@@ -28,6 +28,13 @@ seven long runs (power, conv5 and conv9) hold most of it, and they pair up well 
 estimate 75 to 105 minutes in all. That is within CI's limit of 120 minutes, with a margin of 15
 minutes at the slower machine speed.
 
+## Startup bench
+
+The startup bench joined the roustat configuration after the runs above and has not yet been
+timed inside a CI run. Alone on one core, `signoff sim signoff/roustat.toml startup` took 1.0
+CPU-minutes at tt, 0.9 at ss_cold and 1.4 at ff_hot, 3.3 CPU-minutes for its three corners. It
+runs 25 ms with no clock, so the transient takes long steps once the DAC has settled.
+
 ## Earlier runs
 
 At commit 30ba2fb the run took 36 min 19 s and 224 CPU-minutes (13,269 s of user time), and at
