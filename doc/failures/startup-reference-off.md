@@ -19,8 +19,7 @@ Only the 100 GOhm shunt then feeds the bias mirror. The run (commit aab4a02, ext
 
 signoff marked the startup row as missed at tt.
 
-## Cause
+## Why it reads the whole run
 With no reference the DAC carries a few pA, and WE sits 2.5 mV from VREF because the OTA has no bias. The source half's trace is flat after 9.5 ms and would pass the 0.1 % band on its own. Its final current is not within 1 % of 10 nA, so the bench counts it as never settled and settle_ms reads the whole run after the supply ramp (25 ms less 10 us).
 
-## Fix
-None needed. The run shows that the stuck rule works. It is the same rule that reported the DAC's zero-current state in "DAC stuck at zero current after power-up".
+The same rule reported the DAC's zero-current state in "DAC stuck at zero current after power-up".
