@@ -108,7 +108,7 @@ cover does not exist yet.
      - The power figure includes the sequencer from a transistor-level run of its synthesized
        netlist inside the same bench.
      - The power bench runs the whole IP at tt with the flow's synthesized netlist of the
-       sequencer on kit-cell transistors, over the reset period and 40 DAC periods. Its post
+       sequencer on kit-cell transistors, over the reset period and 10 DAC periods. Its post
        script fails the run unless the gate-level frame opens the reset at the RTL's edge.
 
 Second review
@@ -159,3 +159,157 @@ by one reviewer, who worked concrete cases through them. Four faults were found.
      - major
      - A drawn block drops its estimated wire and bottom-plate loads, which extraction replaces.
      - LVS of the cint, ota and dac configurations.
+
+Third review
+------------
+
+Two readings of the signed-off design (one of the drawn blocks and their extraction, one of the
+model, the measurement scripts and the logic) found V1 to V7, and one reading of the plan for the
+whole drawn core and its modes found T1 to T5 before any of it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - V1
+     - The DAC's cascodes carried 100 nA, 40 nA and 10 nA with one device size, so the reference
+       stacks saw less drain voltage than the halves and the sink half ran 0.2 to 0.3 % strong at
+       tt (i_src 10.002 nA against i_snk 10.021 nA in the characterisation) and about 0.6 % at
+       ff_hot.
+     - major
+     - Each cascode is scaled with its branch current, ten and four fingers of the halves'
+       device. The zero-input error read by a deck outside the project (-30 pA at ff, 70 C and
+       1.98 V) is reconciled with the zero bench in doc/failures/dac-cascode-scaling.md.
+     - The half_balance row of the dac configuration holds i_snk - i_src within 0.01 nA at
+       every corner on the extracted DAC. The zero row at every corner.
+   * - V2
+     - The DAC's cascode bias is a loop with a zero-current state (vcp near VDD turns off the
+       cascode that feeds nmidd, and nmidd drives the stack that pulls vcp down), and no bench
+       showed start-up.
+     - major
+     - A start-up path (an NMOS around the sink reference's cascode that conducts only while vcp
+       sits near VDD) and the startup bench.
+     - The locked startup row (settle_ms at most 10 ms) at every corner, and the startup bench
+       at the four crossings (doc/crossings.md).
+   * - V3
+     - scripts/inl.tcl counted low-end saturation only at code 0. With the comparator's offset
+       above the OTA's the lowest code is 1, and a table saturated six codes inside the range
+       read 0.000 LSB.
+     - major
+     - A saturated end is found by the span its code holds beyond the nearest transition, more
+       than one code width, whatever the code.
+     - tests/inl.test, saturated-3 to saturated-7 (lowest codes 0 and 1, highest 1022).
+   * - V4
+     - The sequencer bench passed an RTL that skips the OSR load at arming, one that clears CODE
+       when the reset opens, and any reset period after a release.
+     - major
+     - Release RST_N once with osr high, check CODE and VALID at every falling edge, and check
+       that the reset opens at the third falling edge after RST_N rises.
+     - Not built yet. It comes with the modes, whose sequencer bench adds these checks and tries
+       each of the three bugs as a patch on a copy.
+   * - V5
+     - At +-5 nA and 256 cycles the ideal codes are integers, so the agreement row cannot tell the
+       characterised model from the ideal one.
+     - major
+     - make frame1024 converts 1,024-cycle frames at +-9 nA on the extracted core at ff_hot and
+       runs the model at the same currents with the characterised and the nominal parameters.
+     - doc/frame1024.md, and the datasheet's table of the three codes.
+   * - V6
+     - The characterisation read the OTA's output range open loop at the rails (0.08 V and
+       1.75 V), so the model held full gain far past the folded cascode's range.
+     - minor
+     - Measure the range where the OTA's gain has fallen by a stated amount.
+     - Not built yet. It comes with the modes, with the characterisation's tests and the
+       sweep's saturation points.
+   * - V7
+     - The merge dropped any fully shorted device on any net, so a shorted device on WE would have
+       vanished before LVS.
+     - minor
+     - The merge drops only devices whose every terminal is on a supply.
+     - tests/merge_extracted.test, dummies-5 (a device shorted on a signal net stays).
+   * - T1
+     - A power-down that cut the DAC's reference chain left vcp at 0.96 V at ss_cold, and the
+       halves reached 10 nA within 0.1 % only 126 ms after pd fell.
+     - blocker
+     - Power-down cuts only ib_ota. The bias diode and the DAC's reference chain stay on.
+     - Not built yet. It comes with the modes (wake bench and modes bench).
+   * - T2
+     - The slower clean run used 199 CPU-minutes, 100 minutes on 2 cores with perfect packing,
+       before the new benches and the extracted comparator and bias.
+     - major
+     - A CPU budget for every bench, a profile of one conversion frame, a power window of ten
+       DAC periods, the diode fault moved to the bias configuration, and a clean-clone run
+       pinned to two cores.
+     - doc/ci_time.md.
+   * - T3
+     - With 64 cycles and a full-scale input the count reaches 64, whose six bits read 0.
+     - major
+     - Each length clamps its code at 2^b - 1.
+     - Not built yet. It comes with the modes (sequencer bench, tripped-comparator lane).
+   * - T4
+     - With 00 for 64 cycles a stuck-high osr[0] gives 256 cycles, not 1024.
+     - minor
+     - 00 for 256, 01 for 1024, 10 for 64, 11 for 1024.
+     - Not built yet. It comes with the modes (sequencer bench).
+   * - T5
+     - A bias row at the whole DAC gain share lets the chain from the reference to the halves
+       reach twice its share.
+     - minor
+     - The bias row holds 0.3 %, half the share.
+     - The dac_reference row of the bias configuration at every corner, on the drawn bias.
+
+Fourth review
+-------------
+
+One reading of the two pieces of work planned next (the whole core drawn, then the modes) against
+the plan, the locked limits and the landed design found W1 to W5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - W1
+     - Both bias faults patched only circuits/bias.spice, so once every row simulated the
+       extracted bias neither could move a figure.
+     - blocker
+     - Each fault patches circuits/bias.spice and layout/bias.tcl together and its build remakes
+       the bias GDS and its merged netlist. The source-net fault stays on the inl row, and the
+       diode fault moved to the dac_reference row of the bias configuration.
+     - Both faults caught in CI with the bias drawn.
+   * - W2
+     - With RST_N low both halves sit on DUMP, where a meter reads only their difference, and a
+       DAC stuck at zero current looked settled at once.
+     - major
+     - The startup bench drives src high and snk low with no clock, reads the source half on the
+       WE line and the sink half on the DUMP line, and counts a half whose final current is not
+       within 1 % of 10 nA as never settled.
+     - The startup row, and doc/failures/startup-reference-off.md (a run with the bench
+       reference off reads the whole run).
+   * - W3
+     - The wake-up time was to be measured at 0 nA, where WE never moves.
+     - major
+     - A wake bench of its own from an operating point with pd high at +10 nA and -10 nA.
+     - Not built yet. It comes with the modes.
+   * - W4
+     - The landed pinned run took 97 minutes, and the CI time was not split between the drawn core
+       and the modes.
+     - major
+     - The drawn core brings the pinned run under 80 minutes, so that the modes fit within 90.
+     - The pinned clean-clone run recorded in doc/ci_time.md.
+   * - W5
+     - The power-down current left out the clock and the sequencer, which keep running in
+       power-down.
+     - minor
+     - pd reaches the bias from the pin through a kit buffer, and the power bench adds a
+       power-down window with the clock and the gate netlist running.
+     - Not built yet. It comes with the modes.
