@@ -49,6 +49,7 @@ module conv_tb #(
     logic [9:0] code;
     int   index = lane;
     real  vout_low = 10.0, vout_high = -10.0, we_error = 0.0;
+    real  residue = 0.0;                 // VOUT at the frame's last rising edge
 
     roustat_model #(.C_DL(C_DL), .R_CT(R_CT)) model (
         .clk, .rst_n, .osr, .iin,
@@ -68,10 +69,13 @@ module conv_tb #(
       if ((we - 0.6) * (we - 0.6) > we_error * we_error) we_error = we - 0.6;
     end
 
+    // The model publishes VOUT at the edge itself, so it is read a nanosecond later
+    always @(posedge clk) #1 if (!rst) residue = vout;
+
     always @(posedge valid) if (lane < used && index < currents.size()) begin
-      $display("%0d %.6e %0d %.4f %.4f %.3f %0d", index, currents[index], code,
+      $display("%0d %.6e %0d %.4f %.4f %.3f %0d %.5f", index, currents[index], code,
                vout_low, vout_high, we_error * 1.0e3,
-               (vout_low <= VOUT_MIN + 1.0e-6 || vout_high >= VOUT_MAX - 1.0e-6));
+               (vout_low <= VOUT_MIN + 1.0e-6 || vout_high >= VOUT_MAX - 1.0e-6), residue);
       vout_low = 10.0;
       vout_high = -10.0;
       we_error = 0.0;

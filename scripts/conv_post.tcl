@@ -66,6 +66,7 @@ proc main {arguments} {
         puts "code = $code"
         puts "ideal_code = $ideal"
         puts "code_error = [format %g [expr {$code - $ideal}]]"
+        puts "vout_end_v = [format %.5f [dict get $frame residue]]"
     }
 
     lassign $currents first second

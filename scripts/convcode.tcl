@@ -103,6 +103,8 @@ proc convcode::falling_edges {times values threshold} {
 # SRC and SNK have settled. A frame is a run of DAC periods between two reset
 # periods, and the reset period after it carries the sequencer's own code. A
 # frame whose reset period has VALID low was cut short by RST_N and is skipped.
+# The residue is VOUT at the frame's last rising edge, the charge that the code
+# leaves over, which the model is held to where codes alone cannot tell.
 proc convcode::frames {data {overloaded {}}} {
     variable vout_low
     variable vout_high
@@ -161,8 +163,10 @@ proc convcode::frames {data {overloaded {}}} {
         }
         set stop [dict get $state time]
         set ones [tcl::mathop::+ 0 {*}[lmap decision $decisions {lindex $decision 1}]]
+        set residue [value_at $times [dict get $data v(vout)] [expr {$stop - $period / 2.0}]]
         lappend frames [dict create start $start stop $stop cycles [llength $decisions] ones $ones \
-            sequencer $code decisions $decisions excursion [excursion $data $start $stop]]
+            sequencer $code decisions $decisions excursion [excursion $data $start $stop] \
+            residue $residue]
         set inside 0
     }
 

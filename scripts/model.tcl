@@ -36,7 +36,8 @@ proc model::build {params dir} {
     return $binary
 }
 
-# Returns one row {current_a code vout_low_v vout_high_v we_error_mv clamped} a current.
+# Returns one row {current_a code vout_low_v vout_high_v we_error_mv clamped residue_v} a
+# current, the residue being VOUT at the frame's last rising edge.
 proc model::run {binary currents cycles {lanes 16}} {
     set dir [file dirname [file dirname $binary]]
     set list [file join $dir currents.txt]
@@ -57,7 +58,7 @@ proc model::run {binary currents cycles {lanes 16}} {
     foreach line [split $output "\n"] {
         if {[string match "- *" $line] || [string trim $line] eq ""} continue
         set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != 7 || ![string is integer -strict [lindex $values 0]]} {
+        if {[llength $values] != 8 || ![string is integer -strict [lindex $values 0]]} {
             error "model run: unexpected line '$line'"
         }
         dict set rows [lindex $values 0] [lrange $values 1 end]
@@ -88,7 +89,7 @@ proc model::write_table {path rows} {
     set handle [open $path w]
     puts $handle [join $inl::columns " "]
     foreach row $rows {
-        puts $handle [join $row " "]
+        puts $handle [join [lrange $row 0 [expr {[llength $inl::columns] - 1}]] " "]
     }
     close $handle
 }
@@ -251,10 +252,16 @@ proc model::transistor_code {out bench corner} {
     set text [read $handle]
     close $handle
     set codes [regexp -all -inline -line {^code = (\d+)$} $text]
-    if {[llength $codes] != 2} {
-        error "$path holds [expr {[llength $codes] / 2}] codes, not one"
+    set residues [regexp -all -inline -line {^vout_end_v = ([-+0-9.eE]+)$} $text]
+    if {[llength $codes] != 2 || [llength $residues] != 2} {
+        error "$path holds [expr {[llength $codes] / 2}] codes and\
+[expr {[llength $residues] / 2}] residues, not one of each"
     }
-    return [lindex $codes 1]
+    set residue [lindex $residues 1]
+    if {![string is double -strict $residue]} {
+        error "$path: residue '$residue' is not a number"
+    }
+    return [list [lindex $codes 1] $residue]
 }
 
 proc model::frame1024_command {arguments} {
@@ -267,19 +274,29 @@ proc model::frame1024_command {arguments} {
     set transistor [lmap bench $benches {transistor_code $out $bench $corner}]
     set currents [lmap current $currents_na {expr {$current * 1e-9}}]
     set build [file join $out model]
-    set characterised [lmap row [run [build $params [file join $build corner]] $currents 1024 1] {lindex $row 1}]
-    set ideal_set [lmap row [run [build $nominal [file join $build nominal]] $currents 1024 1] {lindex $row 1}]
+    set characterised [run [build $params [file join $build corner]] $currents 1024 1]
+    set nominal_rows [run [build $nominal [file join $build nominal]] $currents 1024 1]
 
+    # Codes, then VOUT at each frame's last rising edge in mV from the transistors'
     set rows {}
-    set distance_characterised 0
-    set distance_nominal 0
-    foreach current $currents_na code $transistor model_code $characterised nominal_code $ideal_set {
+    set residue_rows {}
+    set distance [dict create characterised 0 nominal 0]
+    set residue_distance [dict create characterised 0.0 nominal 0.0]
+    foreach current $currents_na measured $transistor model_row $characterised nominal_row $nominal_rows {
+        lassign $measured code residue
         set ideal [expr {1024 * ($current + 10.0) / 20.0}]
-        lappend rows [format "| %+g | %.1f | %d | %d | %d |" $current $ideal $code $model_code $nominal_code]
-        incr distance_characterised [expr {abs($model_code - $code)}]
-        incr distance_nominal [expr {abs($nominal_code - $code)}]
+        lappend rows [format "| %+g | %.1f | %d | %d | %d |" $current $ideal $code \
+            [lindex $model_row 1] [lindex $nominal_row 1]]
+        lappend residue_rows [format "| %+g | %.4f | %+.1f | %+.1f |" $current $residue \
+            [expr {1e3 * ([lindex $model_row 6] - $residue)}] \
+            [expr {1e3 * ([lindex $nominal_row 6] - $residue)}]]
+        foreach set {characterised nominal} row [list $model_row $nominal_row] {
+            dict incr distance $set [expr {abs([lindex $row 1] - $code)}]
+            dict set residue_distance $set [expr {[dict get $residue_distance $set] \
+                + 1e3 * abs([lindex $row 6] - $residue)}]
+        }
     }
-    lassign $transistor positive negative
+    lassign [lmap measured $transistor {lindex $measured 0}] positive negative
     set gain [expr {100.0 * (($positive - $negative) / (1024 * 18.0 / 20.0) - 1.0)}]
 
     puts "# 1,024-cycle frames on the extracted core"
@@ -294,9 +311,22 @@ proc model::frame1024_command {arguments} {
     puts "|---|---|---|---|---|"
     puts [join $rows \n]
     puts ""
-    puts [format "The transistors' gain error over these two codes is %.3f %%FS." $gain]
-    puts "Summed over both currents, the model with the $corner parameters lies $distance_characterised\
-counts from the transistors and the model with the nominal parameters $distance_nominal counts."
+    puts [format "The transistors' gain error over these two codes is %.3f %%FS. Summed over both\
+currents, the model with the $corner parameters lies %d counts from the transistors and the\
+model with the nominal parameters %d counts." $gain [dict get $distance characterised] \
+        [dict get $distance nominal]]
+    puts ""
+    puts "The residue is VOUT at the frame's last rising edge, the charge that the code leaves over"
+    puts "(1 mV is about 0.02 LSB on 2 pF). It tells the two parameter sets apart where the codes"
+    puts "are equal. The model's columns give its residue less the transistors'."
+    puts ""
+    puts "| Current (nA) | Extracted transistors (V) | Model, $corner parameters (mV) | Model, nominal parameters (mV) |"
+    puts "|---|---|---|---|"
+    puts [join $residue_rows \n]
+    puts ""
+    puts [format "Summed over both currents, the residue of the model with the $corner parameters lies\
+%.1f mV from the transistors' and that of the model with the nominal parameters %.1f mV." \
+        [dict get $residue_distance characterised] [dict get $residue_distance nominal]]
 }
 
 proc model::main {arguments} {

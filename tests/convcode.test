@@ -51,17 +51,29 @@ test frames-1 {a known bitstream gives its counts} {
 test post-1 {code errors at +5 nA and -5 nA, 16 cycles} {
     set path [write_trace [file join $scratch known.dat] [trace_text [list $frame_high $frame_low]]]
     run_post -trace $path -cycles 16 5 -5
-} [list 0 "code = 12\nideal_code = 12.0\ncode_error = 0\ncode = 4\nideal_code = 4.0\ncode_error = 0\ngain_error_pct = 0.0000\noffset_error_pct = 0.0000"]
+} [list 0 "code = 12\nideal_code = 12.0\ncode_error = 0\nvout_end_v = 0.60101\ncode = 4\nideal_code = 4.0\ncode_error = 0\nvout_end_v = 0.60048\ngain_error_pct = 0.0000\noffset_error_pct = 0.0000"]
 
 test post-2 {frames given in the other order keep the gain sign} {
     set path [write_trace [file join $scratch reversed.dat] [trace_text [list $frame_low $frame_high]]]
     lindex [run_post -trace $path -cycles 16 -5 5] 1
-} "code = 4\nideal_code = 4.0\ncode_error = 0\ncode = 12\nideal_code = 12.0\ncode_error = 0\ngain_error_pct = 0.0000\noffset_error_pct = 0.0000"
+} "code = 4\nideal_code = 4.0\ncode_error = 0\nvout_end_v = 0.60101\ncode = 12\nideal_code = 12.0\ncode_error = 0\nvout_end_v = 0.60048\ngain_error_pct = 0.0000\noffset_error_pct = 0.0000"
 
 test post-3 {a swapped input sign shows as code errors of -8 and +8} {
     set path [write_trace [file join $scratch known.dat] [trace_text [list $frame_high $frame_low]]]
     lindex [run_post -trace $path -cycles 16 -5 5] 1
-} "code = 12\nideal_code = 4.0\ncode_error = 8\ncode = 4\nideal_code = 12.0\ncode_error = -8\ngain_error_pct = -200.0000\noffset_error_pct = 0.0000"
+} "code = 12\nideal_code = 4.0\ncode_error = 8\nvout_end_v = 0.60101\ncode = 4\nideal_code = 12.0\ncode_error = -8\nvout_end_v = 0.60048\ngain_error_pct = -200.0000\noffset_error_pct = 0.0000"
+
+test residue-1 {the residue is VOUT at the frame's last rising edge, 15.5 periods into a 40 mV ramp a period} {
+    set path [write_trace [file join $scratch ramp.dat] [trace_text [list $frame_high] vout_drift 0.04]]
+    set frame [lindex [convcode::frames [convcode::read_trace $path]] 0]
+    expr {abs([dict get $frame residue] - 1.22) < 0.012}
+} {1}
+
+test residue-2 {the residue of a falling ramp lies as far below VREF} {
+    set path [write_trace [file join $scratch ramp_down.dat] [trace_text [list $frame_low] vout_drift -0.015]]
+    set frame [lindex [convcode::frames [convcode::read_trace $path]] 0]
+    expr {abs([dict get $frame residue] - (0.6 - 15.5 * 0.015)) < 0.012}
+} {1}
 
 # FAULTS THAT MUST FAIL
 test reversed-1 {a reversed DAC sign runs the integrator away and is refused} {
@@ -76,7 +88,7 @@ test overload-1 {an overloaded first frame is recorded, the next frame is held t
     set path [write_trace [file join $scratch overload.dat] $text]
     lassign [run_post -trace $path -cycles 16 -overload 1 10.5 -5] status output
     list $status [regexp {overload_code = 12\noverload_vout_low_v = -0\.19\d+\n} $output] \
-        [string match "*overload_we_error_mv = 0.000\ncode = 4\nideal_code = 4.0\ncode_error = 0" $output]
+        [string match "*overload_we_error_mv = 0.000\ncode = 4\nideal_code = 4.0\ncode_error = 0\nvout_end_v = *" $output]
 } {0 1 1}
 
 test overload-4 {a second frame that also runs away is still refused} {

@@ -42,24 +42,32 @@ proc write_post {out bench text} {
     close $handle
 }
 
-test frame1024-1 {the code of a transistor frame is read from its post log} {
+test frame1024-1 {the code and residue of a transistor frame are read from its post log} {
     set out [file join $scratch frames]
-    write_post $out frame1024_pos "code = 967\nideal_code = 972.8\ncode_error = -5.8"
+    write_post $out frame1024_pos "code = 967\nideal_code = 972.8\ncode_error = -5.8\nvout_end_v = 0.55213"
     model::transistor_code $out frame1024_pos ff_hot
-} {967}
+} {967 0.55213}
 
 test frame1024-2 {a missing post log fails} {
     set status [catch {model::transistor_code [file join $scratch none] frame1024_pos ff_hot} message]
     list $status [string match "*no post log*" $message]
 } {1 1}
 
-test frame1024-3 {a post log with two codes or none fails} {
+test frame1024-3 {a post log with two codes, none, or no residue fails} {
     set out [file join $scratch frames]
-    write_post $out frame1024_neg "code = 55\ncode = 56"
+    write_post $out frame1024_neg "code = 55\nvout_end_v = 0.6\ncode = 56\nvout_end_v = 0.6"
     set two [catch {model::transistor_code $out frame1024_neg ff_hot} message]
     write_post $out frame1024_neg "conv_post: trace holds 0 complete frames"
     set none [catch {model::transistor_code $out frame1024_neg ff_hot} message]
-    list $two $none [string match "*holds 0 codes*" $message]
-} {1 1 1}
+    set none_message [string match "*holds 0 codes*" $message]
+    write_post $out frame1024_neg "code = 55\nideal_code = 51.2"
+    set bare [catch {model::transistor_code $out frame1024_neg ff_hot} message]
+    list $two $none $none_message $bare [string match "*0 residues*" $message]
+} {1 1 1 1 1}
+
+test residue-1 {the model's residue at +5 nA lies near VREF and moves with the current} {
+    lassign [model::run $binary {5e-9 5.01e-9} 256 1] first second
+    list [expr {abs([lindex $first 6] - 0.6) < 0.3}] [expr {[lindex $second 6] != [lindex $first 6]}]
+} {1 1}
 
 cleanupTests
