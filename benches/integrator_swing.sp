@@ -2,7 +2,7 @@ Roustat integrator swing, 30 DAC periods at +10 nA and at -10 nA after a reset
 * The first window runs from the reset's release at 45 us to 345 us. RST_N is then pulled
 * low, the input swaps to -10 nA while the reset is closed, and the second window runs
 * from the next release at 395 us to 695 us.
-.param iin1=10n iin2=-10n tswap=350u tstop=700u tabort=346u tresume=372u conv_reltol=1e-3
+.param iin1=10n iin2=-10n tswap=350u tstop=700u tabort=346u tresume=372u conv_reltol=1e-3 osr_long=0
 
 * OTA output range at 1.62 V, where the ota_block bench holds its cascodes in saturation
 .param vout_floor=0.30 vout_ceiling=1.27

@@ -78,12 +78,13 @@ Other targets, with their run times on this 8-core machine:
 
 | Target | What it does | Time |
 |---|---|---|
-| `make layout` | draws the OTA, the DAC and Cint with Magic (build/layout/) and runs signoff on their three configurations: DRC, LVS, extraction and each block's own row | about 3 minutes |
+| `make layout` | draws the OTA, the DAC, Cint, the comparator and the bias mirror with Magic (build/layout/), merges the DAC's and the bias's extractions, and runs signoff on their five configurations: DRC, LVS, extraction and each block's own row | about 5 minutes |
 | `make model` | characterises the blocks at tt through `signoff sim` and prints the real-number model's 1,024-cycle codes at seven currents from -10.5 nA to +10.5 nA | 1 min 21 s |
 | `make sweep` | the model's code against current at tt, ss_cold and ff_hot over +-10.5 nA in eighth-LSB steps, with the characterisation at each corner; writes doc/sweep.md and doc/plots/inl.png | 5 min 11 s, matplotlib's install included |
-| `make crossings` | every block bench and the short whole-circuit benches at four crossings of supply, temperature and passives, then conv9 at reltol 1e-4; writes doc/crossings.md | about 25 minutes (last run on the schematic) |
+| `make crossings` | every block bench, the short whole-circuit benches and startup at four crossings of supply, temperature and passives, then conv9 at reltol 1e-4; writes doc/crossings.md | 42 min 54 s, beside make frame1024 |
+| `make frame1024` | 1,024-cycle frames at +9 nA and -9 nA on the extracted core at ff_hot with the characterisation of that corner, then the model at the same currents with the characterised and the nominal parameters; writes doc/frame1024.md | 28 min 53 s, beside make crossings |
 | `make seq`, `make flow` | the sequencer's Verilator testbench with the Icarus reset test, and its OpenROAD flow | 17 s, about 80 s |
-| `make gds`, `make dac-merged`, `make power-netlist` | the three layouts, the merged DAC netlist, the sequencer's gate netlist as kit subcircuits | seconds each |
+| `make gds`, `make dac-merged`, `make bias-merged`, `make power-netlist` | the five layouts, the merged DAC and bias netlists, the sequencer's gate netlist as kit subcircuits | seconds each |
 
 `make test` took 36 and 50 minutes on 8 cores in two clean-clone runs with the same figures
 (doc/ci_time.md, with the estimate for 2 cores). `make typ`
@@ -100,7 +101,7 @@ The project needs these tools, which the machine image provides:
 | Icarus Verilog 13 | the sequencer under d_cosim and its reset test |
 | Verilator 5.046 | the real-number model, its sweep, and the sequencer's self-checking testbench |
 | OpenROAD-flow-scripts in `$FLOW_HOME` (Yosys, OpenROAD) | the sequencer's flow on sky130_fd_sc_hd and its synthesized netlist for the power bench |
-| Magic 8.3 with the sky130A tech files | the layout scripts in layout/ and the DAC's extraction |
+| Magic 8.3 with the sky130A tech files | the layout scripts in layout/ and the extractions of the DAC and the bias mirror |
 | Tcl 8.6 with tcltest | code extraction, characterisation, INL, netlist conversion, the crossings table and their tests |
 | sky130A under `$PDK_ROOT` | device models, device generators and the sky130_fd_sc_hd standard cells (simulated as transistors) |
 | Python 3 with matplotlib (from PyPI) | scripts/plot_conversion.py and scripts/plot_inl.py, the datasheet's plots (`make sweep` installs it in a venv under build/). CI does not use it |
@@ -111,15 +112,15 @@ The project needs these tools, which the machine image provides:
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block (ota, cint, dac, comparator, bias) and roustat_core.spice, which wires them with kit cells at the logic boundary |
-| layout/ | one Magic Tcl script a drawn block (ota, dac, cint) |
+| layout/ | one Magic Tcl script a drawn block (ota, dac, cint, comparator, bias) |
 | rtl/ | roustat_seq.sv, the sequencer |
 | model/ | the real-number model, its nominal parameters and its conversion testbench |
 | flow/ | the sequencer's OpenROAD configuration, SDC and run script |
-| benches/ | ngspice decks for the specification's rows, blocks/ for block characterisation, seq/ for the sequencer's Verilator testbench and Icarus reset test, crossings.toml for the crossings |
-| scripts/ | Tcl code extraction, characterisation, INL, the model's runs, the merge of the extracted DAC, the gate netlist conversion, the crossings table, the plot scripts |
-| signoff/ | roustat.toml (the whole converter), ota.toml, dac.toml and cint.toml (the drawn blocks), the copied limits and the pending list |
+| benches/ | ngspice decks for the specification's rows, blocks/ for block characterisation, seq/ for the sequencer's Verilator testbench and Icarus reset test, crossings.toml for the crossings, frame1024.toml for the 1,024-cycle frames |
+| scripts/ | Tcl code extraction, characterisation, INL, the model's runs and the frame1024 record, the merge of the extracted DAC and bias, the gate netlist conversion, the crossings table, the plot scripts |
+| signoff/ | roustat.toml (the whole converter), ota.toml, dac.toml, cint.toml, comparator.toml and bias.toml (the drawn blocks), the copied limits and the pending list |
 | tests/ | tcltest files, cases/ with their inputs, faults/ with the planted faults |
-| doc/ | datasheet, design review table, model and sequencer notes, sweep, crossings, CI time, failure notes, plots |
+| doc/ | datasheet, design review table, model and sequencer notes, sweep, crossings, frame1024, CI time, failure notes, plots |
 
 ## Status
 

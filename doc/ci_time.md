@@ -1,44 +1,89 @@
 # CI run time
 
-We timed one run of `.ci/run` on a clean clone of commit 53f0879, with an empty HOME and CI=true, on
-this 8-core machine, as `/usr/bin/time -v bash .ci/run`. `make sweep` and `make model` ran beside it
-for its first eight minutes, on one or two cores; otherwise nothing else ran on the machine.
+CI runs `.ci/run` on machines of 2 cores as well as 8, with a limit of 120 minutes. We hold the whole
+run within 90 minutes on 2 cores, and the drawn core within 80, so that the modes' benches (about 10
+CPU-minutes) still fit. Every figure below names the run that made it.
 
-| Part | Wall time |
+## Pinned clean-clone run
+
+@@PINNED@@
+
+## CPU minutes of every bench
+
+@@BENCHES@@
+
+## Order of the runs
+
+`signoff run` starts the runs of a configuration in the order in which its rows first name their
+benches, each bench's corners and samples together, and it runs only benches that a row names. The
+rows of the included limits file come before the configuration's own, whatever the order of the
+includes. We found this with a configuration of three `sleep` commands and rows in a known order,
+pinned to one core, outside the project. A bench's `minutes` does not change the order.
+
+For roustat the locked rows therefore start conv5 and conv9, the six longest runs, first. The power
+bench is named by the seventh row, after the 90 mismatch samples, so in the pinned run of commit
+95492fd it started last and ran alone for about 30 minutes with the other core idle. The locked file
+sets that order and only its owner can change it, so we shortened the power bench instead (see
+below). The configurations themselves run one after the other, roustat first, in the order of
+`CONFIGS` in the Makefile.
+
+## Profile of one conversion frame
+
+We ran the typ deck (one 256-cycle frame at +5 nA, tt, 2.612 ms) of commit f68105a, as `signoff sim`
+writes it, directly in ngspice with `rusage all` added and the raw time points saved. The OTA, the
+DAC and Cint were extracted, and the bias mirror and the comparator were still schematics (475
+transistors in all).
+
+| Figure | Value |
 |---|---|
-| Whole run (packages, Tcl tests, layouts, merged DAC netlist, sequencer netlist, four `signoff run`s) | 36 min 0 s |
-| roustat: spec rows | 26 min 21 s |
-| roustat: three planted faults (gain under mismatch, 90 operating points; inl at two corners; the sequencer testbench) | 6 min 44 s |
-| ota, cint and dac configurations (DRC, LVS, extraction, one row each, the planted layout fault) | about 3 min |
+| Transient analysis time | 312 s of one core |
+| Accepted / rejected time points | 59,212 / 15,665 |
+| Newton iterations | 254,795 (4.3 per accepted point) |
+| Share of the analysis in device evaluation (load) | 68 % (213 s), about 1.8 us per transistor and iteration |
+| Matrix factor and solve (300 us slice) | 17 % and 7 % |
 
-The run used 8,337 s of user time and 145 s of system time, 141 CPU-minutes in all, almost all of
-it in ngspice. The longest single runs were the power bench (20 min 13 s), the three conv5 runs
-(14 min 27 s to 15 min 14 s each, the conversion, the characterisation and the model's two frames)
-and the three conv9 runs (12 min 58 s to 13 min 30 s). They ran side by side, eight at a time, so
-each took longer than it would alone.
+The steps go to the clock edges. In a 300 us slice of the same run, 70 % of the accepted time points
+lie within 50 ns after a clock edge (38 % after rising edges, 33 % after falling ones):
 
-A second run of the same kind at commit 18604bc, whose changes after 53f0879 are documents, the
-sweep plot and the sweep's recipe, printed the same figure for every row at every corner and the
-same four SIGNOFF PASS lines. It took 49 min 59 s and 11,912 s of user time (199 CPU-minutes), with
-the power bench at 30 minutes and each conversion bench at 19 to 20 minutes. Nothing else of ours
-ran on the machine then, so we take the spread between the two runs as the machine's own.
+- At each rising edge about 85 points fall in the first 50 ns. The clock's 5 ns ramp comes first,
+  then PHI1 through the Icarus bridge and its kit buffer, then the StrongARM's regeneration and the
+  SR latch, with steps of 15 ps to 50 ps for about 3 ns.
+- At each falling edge about 75 points cover the comparator's reset and the RST, SRC and SNK buffers
+  with the DAC's switch drivers.
+- After each edge the step grows by about 1.3 a point from tens of picoseconds to the 0.2 us
+  limit that the tstep of `tran 0.2u` sets, which takes about 25 points.
+- The quiet halves of the period hold about 20 % of the points, all at the 0.2 us limit.
 
-On a 2-core machine the same run needs 141 / 2 = 71 to 199 / 2 = 100 minutes of CPU a core. The
-seven long runs (power, conv5 and conv9) hold most of it, and they pair up well on two cores, so we
-estimate 75 to 105 minutes in all. That is within CI's limit of 120 minutes, with a margin of 15
-minutes at the slower machine speed.
+Two changes were tried on the whole frame and not taken:
 
-## Startup bench
+- A maximum step of 1 us (`tran 0.2u 2.612m 0 1u`) saved 14 % of the accepted points but only 6 % of
+  the iterations and 4.5 % of the time, because the quiet halves converge in about two iterations a
+  point. The core power was the same (19.661 uW), but the code moved from 191 to 192, with the
+  residue (VOUT at the frame's last rising edge) at 0.507 V against 0.599 V. One decision near the
+  threshold went the other way, so the step limit is part of what the conversion rows were signed
+  off with, and we kept it.
+- `option bypass=1` cut the load time by 40 % and gave a core power of 1.89 uW against 19.67 uW on a
+  300 us slice, a wrong result.
 
-The startup bench joined the roustat configuration after the runs above and has not yet been
-timed inside a CI run. Alone on one core, `signoff sim signoff/roustat.toml startup` took 1.0
-CPU-minutes at tt, 0.9 at ss_cold and 1.4 at ff_hot, 3.3 CPU-minutes for its three corners. It
-runs 25 ms with no clock, so the transient takes long steps once the DAC has settled.
+The cost of a frame is therefore the transistor count times the iterations at the clock edges. The
+long DAC and bias stacks hold most of the transistors, and their length is set by matching and by
+the models' 20 um limit, so the count cannot fall without changing the design. The cuts we took are
+elsewhere:
+
+- The power bench averages over the reset period and ten DAC periods (35 us to 145 us) instead of
+  forty. The sequencer draws under 1 % of the total, and the window gave 19.792 uW against 19.80 uW
+  over forty periods, in 7.3 CPU-minutes instead of 20 to 30
+  (`signoff sim signoff/roustat.toml power --corner tt`, commit f68105a with the shorter window).
+- The diode fault of the bias mirror moved from the gain row under mismatch, where it reran 90
+  operating points (about 14 minutes of the pinned run), to the dac_reference row of the bias
+  configuration, where it reruns three short operating points.
+- The drawn comparator and bias add no measurable time to a conversion. A 300 us slice of the typ
+  bench at tt took the same number of time points and iterations with the extracted comparator as
+  with its schematic (6,931 against 6,900 accepted points), and 63.6 s against 68.0 s of CPU with the
+  extracted bias against its schematic, within the machine's spread.
 
 ## Earlier runs
 
-At commit 30ba2fb the run took 36 min 19 s and 224 CPU-minutes (13,269 s of user time), and at
-415a622 35 min 2 s. Those runs simulated the DAC from its full extraction (727 devices), and each
-conversion took about 29 minutes of one core. The DAC is now simulated from its merged extraction
-(247 devices, `make dac-merged`), and the run also holds the power bench, the inl row, the model in
-conv5, the flow and two more planted faults.
+The clean-clone run of commit 95492fd pinned to two cores took 97 minutes: 78 for the spec rows, 14
+for the faults and 4 for the three block configurations. Unpinned on 8 cores, commit 53f0879 took
+36 min 0 s (141 CPU-minutes) and 18604bc 49 min 59 s (199 CPU-minutes) with the same figures.

@@ -48,6 +48,32 @@ RST_N low closes the reset and parks the DAC at once, with no clock edge. Its re
 through two falling edges. The clock must run whenever RST_N is high, because a stopped loop drives
 VOUT to its limit within about 50 us.
 
+## Start-up
+
+The DAC's cascode bias is a loop: vcp is pulled down by a stack whose gate is nmidd, and nmidd is
+fed through a cascode that vcp drives. Without help the DAC stays at zero current after power-up at
+every corner (doc/failures/dac-startup-stuck.md). A start-up device (xmstart, an NMOS of w=0.42 l=1
+from pmid to nmidd with its gate on vcp) carries the sink reference's current around its cascode
+while vcp sits near VDD, and is off once the loop runs. It draws nothing from the supply.
+
+The startup bench ramps the supply from 0 V in 10 us with the bench reference applied and no
+clock, holds the reset closed and steers the source half to WE and the sink half to DUMP, each on
+its own meter. It prints the time after the ramp until each half is within 0.1 % of its current
+after 20 ms and WE within 1 mV of VREF. A half whose final current is not within 1 % of 10 nA
+counts as never settled.
+
+| Corner | Start-up time (ms) | Run |
+|---|---|---|
+| tt, ss_cold, ff_hot | @@STARTUP@@ | startup row of the CI run |
+| ss, 0 C, 1.62 V, res and cap low | 1.96 | make crossings |
+| ff, 70 C, 1.62 V, res and cap high | 1.90 | make crossings |
+| sf, 0 C, 1.62 V | 1.86 | make crossings |
+| fs, 70 C, 1.62 V | 1.96 | make crossings |
+
+The sink half settles last at every corner. With the bench reference off the bench reads the
+whole run, 24.99 ms (doc/failures/startup-reference-off.md). RST_N should be released only after
+the start-up time, 2 ms at most, which is a fifth of one 1,024-cycle frame.
+
 ## Results
 
 All row figures come from one clean-clone run of `.ci/run` (`make test`, four `signoff run`s) at
@@ -105,16 +131,17 @@ The same run planted four faults in copies of the project, and each was caught:
 
 ## Drawn blocks
 
-Each drawn block is one Magic Tcl script in layout/, built by `make gds`, and has a configuration of
-its own with one row on that block, judged on its extracted netlist with the other blocks as
-schematics. Figures are from the same CI run at commit 53f0879. The DAC configuration simulates the merged
-extraction, which LVS matches against the schematic device for device.
+Every analog block is drawn. Each is one Magic Tcl script in layout/ on the kit's device
+generators, wired with straight metal and no router, built by `make gds`, and has a configuration of
+its own with its row judged on its extracted netlist, with the other blocks as schematics. The
+schematics of drawn blocks carry no wire estimates, which the extraction replaces, so in these
+configurations the other blocks are simulated without wiring. Every whole-circuit row of the
+roustat configuration simulates all five extractions. The DAC's and the bias's extractions are
+merged before simulation (dummies dropped, parallel fingers joined with m and mult), and LVS
+matches the merged netlists against the schematics device for device. Figures are from the CI run
+@@RUN@@.
 
-| Block | Area (um2) | DRC | LVS | Row | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|---|---|
-| ota | 9,435 (55 x 171 um) | 0 errors | match | phase margin (deg), 55 min | 124.9 | 126.5 | 122.4 |
-| dac | 94,152 (about 900 x 105 um) | 0 errors | match | gain error of its halves (%FS), +-2 | -0.12 | 0.08 | -0.30 |
-| cint | 2,349 (57 x 42 um) | 0 errors | match | swing margin at 1.62 V (mV), 0 min | 191.0 | 204.5 | 173.9 |
+@@DRAWNTABLE@@
 
 - The OTA's input pair is two rows of lvt fingers in one n-well tied to the tail, with its 16 units
   in ABBA order and dummy fingers at both ends. The bias and sink banks place the foldp and foldn
@@ -122,9 +149,21 @@ extraction, which LVS matches against the schematic device for device.
 - The DAC's PMOS units (ten reference, four sink reference, the source half and the cascode bias)
   form one common-centroid array, and its NMOS units another, each with dummy rows at both ends.
   Each unit is split between two mirrored rows, and the series nodes of units of one group are tied
-  by one metal-2 track each.
+  by one metal-2 track each. The reference cascode is ten fingers and the sink reference's cascodes
+  four each, beside their own branches, so that every stack runs at the halves' drain voltage
+  (doc/failures/dac-cascode-scaling.md). The extraction holds 743 devices, 248 after the merge.
 - Cint is a 3 x 3 array of 0.25 pF MIM units, eight used and one dummy whose plates are both on VSS.
   The extraction adds 98 fF from WE to VOUT, about 5% of Cint, in parallel with it.
+- The comparator's input pair is two units a side in ABBA order with a dummy at each end, and its
+  latch and reset devices are mirror-symmetric about the same axis as the pair, so that da and db
+  see the same wiring. The transistors sit under the 2 pF balance capacitor (four 15.8 um MIM
+  units), whose bottom plate on VSS shields them. The drain capacitors and the kickback dummies keep
+  their schematic values. The first drawing tripped at -2.5 mV at tt from uneven couplings of the
+  two sides (doc/failures/comparator-layout-offset.md). The extraction adds about 105 fF from inn
+  to VSS, so VREF carries about 2.1 pF.
+- The bias mirror's diode and DAC reference units share one array in the order dummy, A, tap, B,
+  B, tap, A, dummy, and the OTA bias stack sits beside it. The extraction holds 122 devices, 42
+  after the merge.
 - In the integrator_swing bench VOUT stays between 0.474 V and 0.613 V at 1.62 V. The first decision
   of a frame is taken on the reset integrator and can steer the wrong way for one period, which
   gives the larger excursion of about 110 mV below VREF at +10 nA.
@@ -132,15 +171,12 @@ extraction, which LVS matches against the schematic device for device.
 ![OTA layout](plots/ota_layout.png)
 ![DAC layout](plots/dac_layout.png)
 ![Cint layout](plots/cint_layout.png)
+![Comparator layout, MIM plates shown as outlines](plots/comparator_layout.png)
+![Bias mirror layout](plots/bias_layout.png)
 
 The plots are drawn by `$PYTHON_EXE scripts/layout_png.py` from the GDS that `make gds` writes.
 
-The drawn DAC puts a net charge of 0.055 fC a transition into WE at tt, 0.050 fC at ss_cold and
-0.075 fC at ff_hot (dac_block q_fc in the dac configuration, run while the layout was mended),
-against 0.2 fC in the INL budget and 0.030 fC to 0.071 fC on the schematic. WE and the common nodes
-of the steering pairs are wired on metal-3 straps above the device rows, away from the switch
-drives. The first drawing read 0.32 fC to 0.52 fC (the failure note on the DAC's drive coupling has
-every attempt).
+@@QFC@@
 
 ## Model and INL
 
@@ -182,6 +218,29 @@ at its limit in the frame, and the shaded band is the inl row's range.
 The INL budget's steering line assumed about 1,000 transitions in a mid-scale 1,024-cycle code.
 The loop settles into the pattern 0110 there, about 400 transitions, so the charge costs about half
 of what the budget assumed.
+
+## 1,024-cycle frames against the model
+
+The 10-bit code's frame is converted on transistors outside CI by `make frame1024`: one frame at
++9 nA and one at -9 nA on the extracted core at ff_hot, side by side with the characterisation of
+that corner, then the model at the same currents with the characterised and with the nominal
+parameters (doc/frame1024.md). The transistor frames and the characterisation ran at commit
+38721a7, in 28 min 53 s beside `make crossings`. The residues were read again from the same traces
+and the model was run at commit 2389f51, whose circuits are the same.
+
+| Current | Ideal code | Extracted transistors | Model, ff_hot parameters | Model, nominal parameters |
+|---|---|---|---|---|
+| +9 nA | 972.8 | 972 | 972 | 972 |
+| -9 nA | 51.2 | 52 | 52 | 52 |
+| +9 nA, residue against the transistors' 0.5614 V (mV) | | | +1.2 | -38.6 |
+| -9 nA, residue against the transistors' 0.6275 V (mV) | | | -12.0 | +49.7 |
+
+With the DAC's halves balanced, the gain error at ff_hot is -0.17 %FS over these two codes, under
+one count at each end, so both parameter sets give the transistors' codes and the codes alone cannot
+tell them apart. The residue (VOUT at the frame's last rising edge, 100 mV a count on 2 pF) can. The
+characterised model lies 13.2 mV from the transistors over both currents (0.13 count) and the
+nominal one 88.3 mV, so the characterised parameters are the closer set. We did not split the
+nominal set's error among its parameters.
 
 ## Sequencer
 
@@ -246,43 +305,47 @@ uncancelled. The budget for the net charge is 0.2 fC a transition.
 ## Runs outside CI
 
 These runs are not part of `make test`. The first two are on the schematic, between commits f49bdb6
-and f24d341, which have the same circuits, sequencer and conversion bench.
+and f24d341, which have the same circuits, sequencer and conversion bench. The 1,024-cycle frames
+and the crossings have sections of their own.
 
 | Run | Command | Result |
 |---|---|---|
 | Overload at tt, +10.5 nA frame then 0 nA frame | `signoff sim signoff/roustat.toml overload --corner tt` | the overloaded frame read 255 with VOUT down to 0.110 V and WE 4.2 mV off VREF, and the next frame read 128 (ideal 128) |
 | RST_N low in mid-conversion at tt | `signoff sim signoff/roustat.toml reset_mid --corner tt` | the next whole frame read 192 at +5 nA (ideal 192) |
+| One 256-cycle conversion at +5 nA, tt, all five blocks extracted (commit 38721a7) | `make typ` | code 192 (ideal 192), core power 19.68 uW, 8 min 30 s wall and 506 s of CPU beside make crossings |
 
 ### Crossings
 
-`make crossings` runs every block bench, pm, noise, mismatch (30 samples), zero and conv9 through
-benches/crossings.toml at four corners that pair the supply, the temperature and the passives apart
-from the process. It was run once, with the circuits of commit f9304fe (merged DAC stacks, every
-block as schematic with its wire estimates, before any block was drawn). doc/crossings.md holds
-every figure it printed. Every row held at every crossing.
+`make crossings` runs every block bench, pm, noise, mismatch (30 samples), zero, startup and conv9
+through benches/crossings.toml at four corners that pair the supply, the temperature and the
+passives apart from the process. It was last run on the circuits of commit 38721a7, with all five
+analog blocks extracted (the DAC and the bias merged), and doc/crossings.md holds every figure it
+printed. Every row held at every crossing.
 
 | Figure | ss, 0 C, 1.62 V, res and cap low | ff, 70 C, 1.62 V, res and cap high | sf, 0 C, 1.62 V | fs, 70 C, 1.62 V |
 |---|---|---|---|---|
-| conv9 codes at +9 nA / -9 nA (ideal 243.2 / 12.8) | 243 / 13 | 242 / 13 | 243 / 13 | 243 / 13 |
-| Gain / offset error (%FS) | -0.17 / 0.00 | -0.61 / -0.20 | -0.17 / 0.00 | -0.17 / 0.00 |
-| VOUT range over both frames (V) | 0.490 to 0.700 | 0.514 to 0.675 | 0.514 to 0.687 | 0.502 to 0.686 |
-| Phase margin (deg) | 125.8 | 122.1 | 126.3 | 121.7 |
-| Input noise, source / sink half on WE (pA rms) | 0.42 / 0.52 | 0.44 / 0.54 | 0.42 / 0.52 | 0.44 / 0.54 |
-| Electrode error under mismatch (mV) | -1.04 to 1.18 | -0.99 to 1.18 | -1.06 to 1.16 | -0.99 to 1.19 |
-| Gain error under mismatch (%FS) | -0.31 to 0.35 | -0.47 to 0.10 | -0.41 to 0.25 | -0.38 to 0.19 |
-| Zero-input error at 70 C (pA) | -7.5 | -15.9 | -15.0 | -8.1 |
-| OTA gm (uS) | 69.9 | 61.7 | 69.8 | 61.7 |
+| conv9 codes at +9 nA / -9 nA (ideal 243.2 / 12.8) | 243 / 13 | 243 / 13 | 243 / 13 | 243 / 13 |
+| Gain / offset error (%FS) | -0.17 / 0.00 | -0.17 / 0.00 | -0.17 / 0.00 | -0.17 / 0.00 |
+| VOUT range over both frames (V) | 0.496 to 0.697 | 0.517 to 0.673 | 0.508 to 0.692 | 0.506 to 0.683 |
+| Phase margin (deg) | 125.5 | 121.6 | 125.8 | 121.4 |
+| Input noise, source / sink half on WE (pA rms) | 0.42 / 0.52 | 0.44 / 0.54 | 0.42 / 0.52 | 0.44 / 0.53 |
+| Electrode error under mismatch (mV) | -1.02 to 1.42 | -0.98 to 1.43 | -1.04 to 1.41 | -0.97 to 1.44 |
+| Gain error under mismatch (%FS) | -0.07 to 0.51 | -0.17 to 0.34 | -0.07 to 0.51 | -0.16 to 0.34 |
+| Zero-input error at 70 C (pA) | -0.07 | -0.08 | 0.02 | -0.17 |
+| DAC halves, i_snk - i_src (nA) | -0.0026 | -0.0023 | -0.0025 | -0.0023 |
+| DAC reference of the drawn bias against the bench reference (%) | -0.18 | -0.13 | -0.16 | -0.15 |
+| Start-up time (ms) | 1.96 | 1.90 | 1.86 | 1.96 |
+| OTA gm (uS) | 69.6 | 61.4 | 69.5 | 61.5 |
 | Double-layer time constant (us) | 2.71 | 2.83 | 2.70 | 2.85 |
-| Comparator wrong decisions, decision delay at 1 mV (ns) | 0, 115 | 0, 23 | 0, 199 | 0, 17 |
+| Comparator offset (mV), wrong decisions, decision delay at 1 mV (ns) | -0.43, 0, 159 | -0.53, 0, 29 | -0.33, 0, 273 | -0.43, 0, 23 |
 
 The VOUT range comes from the conv9 traces of that run, read with the Tcl frame reader
-(scripts/convcode.tcl). VOUT fell at most 110 mV below VREF, at the first crossing, which is the one
+(scripts/convcode.tcl). VOUT fell at most 104 mV below VREF, at the first crossing, which is the one
 that the excursion budget of about 220 mV of the 300 mV available is drawn up for.
 
 The conversion decks run at reltol 1e-3, while every other bench runs at 1e-4. conv9 at ss_cold and
 ff_hot with `--at conv_reltol=1e-4` (the second half of `make crossings`, same circuits) gave codes
-243 / 13 and 242 / 13, gain -0.17 and -0.61 %FS and offset 0.00 and -0.20 %FS, the same codes as the
-CI run of commit f24d341 at 1e-3.
+243 / 13 at both corners, the same as the CI run at 1e-3.
 
 ### Simulation time
 
@@ -290,11 +353,11 @@ Merging each group of parallel DAC and bias units into one stack of kit devices 
 took the simulated device count of the five blocks from 794 to 394, and a 256-cycle conversion at tt
 on the schematic from 11 min 34 s to 4 min 52 s of one core, with the same code (the failure note on
 conversion simulation time has both runs). The drawn DAC's extraction keeps every finger and dummy
-(727 devices), and `make dac-merged` merges it back to 247 before simulation. That cut a 300 us
-slice of the typ bench at tt from 198 s to 67 s of ngspice with the same core power to five
-digits, and the dac_block figures of the dac configuration stayed the same to five digits (the
-failure note on the DAC's extracted device count). doc/ci_time.md records the CI run's wall and CPU
-time and the estimate for a 2-core machine.
+(now 743 devices), and `make dac-merged` merges it back to the schematic's count (now 248) before
+simulation. That cut a 300 us slice of the typ bench at tt from 198 s to 67 s of ngspice with the
+same core power to five digits (the failure note on the DAC's extracted device count). The drawn
+comparator and bias added no measurable time. doc/ci_time.md holds a profile of one conversion
+frame, the order in which signoff starts its runs, and the CI run pinned to two cores.
 
 ## Reference current source
 
@@ -356,12 +419,15 @@ ff_hot in dac_block) comes from the ib_dac mirror of the bias block and the DAC'
 
 ## Not measured yet
 
-- The bias mirror and the comparator are not drawn, so the whole-circuit rows simulate them as
-  schematics with estimated wire loads.
-- The crossings were run on the schematic before the blocks were drawn, not on the extracted core.
-- The mismatch samples of the drawn blocks' own configurations were not run, and the spread of the
-  steering charge under mismatch was run on the schematic only.
+- In the five block configurations the other blocks are schematics, which carry no wire estimates
+  once their block is drawn. The whole-circuit rows simulate every block's extraction.
+- The mismatch samples of the drawn blocks' own configurations were not run. The comparator's
+  offset under mismatch was run on its schematic only (see Blocks).
+- `make sweep` and `make model` were not rerun on the fully drawn core, so doc/sweep.md is from
+  commit 53f0879, with the comparator and the bias as schematics and the DAC before its cascodes
+  were scaled.
+- The overload and reset_mid runs were not rerun on the drawn core.
 - The routed sequencer's GDS had no Magic or KLayout DRC. The power bench uses its synthesized
   netlist, without the clock tree and the wires of the routed block.
-- The power window leaves out the frame's end, where the code register loads.
-- `make typ`, `make crossings` and the runs outside CI were not rerun on the mended DAC layout.
+- The power window covers the reset period and ten DAC periods, and leaves out the rest of the
+  frame and its end, where the code register loads.
