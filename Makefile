@@ -34,6 +34,8 @@ build/layout/%.gds: layout/%.tcl
 
 $(GDS): | build/layout
 
+build/layout/dac.gds build/layout/bias.gds: layout/draw.tcl
+
 build/layout:
 	mkdir -p $@
 

@@ -1,0 +1,92 @@
+# Drawing helpers of the DAC and the bias mirror. The script that sources this file
+# names its top cell in the global variable top.
+
+proc g {v} {
+    return [format %.3f [expr {round($v * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# straight wire of the given width between two points on one axis
+proc wire {layer x1 y1 x2 y2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $h}] $y1 [expr {$x1 + $h}] $y2
+    } elseif {$y1 == $y2} {
+        rect $layer $x1 [expr {$y1 - $h}] $x2 [expr {$y1 + $h}]
+    } else {
+        error "wire ($x1 $y1) ($x2 $y2) is not straight"
+    }
+}
+
+# The pads give 0.085 um of enclosure on every side of each cut.
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Contacts of a generated device, read from its saved cell: S/D contacts are
+# taller than the 0.17 um gate contacts.  Magic leaves out magscale when the
+# cell needs no half units.
+proc contacts {cell} {
+    set sd {}
+    set gates {}
+    set file [open $cell.mag]
+    set section ""
+    set unit 0.01
+    foreach line [split [read $file] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {set unit [expr {0.01 * $a / $b}]}
+        if {[regexp {^<< (\S+) >>} $line -> section]} continue
+        if {$section ne "viali" || ![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
+        set x [expr {($x1 + $x2) * $unit / 2.0}]
+        set y [expr {($y1 + $y2) * $unit / 2.0}]
+        if {($y2 - $y1) * $unit < 0.2} {
+            lappend gates [list $x $y [expr {$x1 * $unit}] [expr {$x2 * $unit}]]
+        } else {
+            lappend sd [list $x $y]
+        }
+    }
+    close $file
+    return [list $sd $gates]
+}
+
+proc unique {values} {
+    set out {}
+    foreach v [lsort -real $values] {
+        if {![llength $out] || $v - [lindex $out end] > 0.01} {lappend out $v}
+    }
+    return $out
+}
+
+# Make a kit device, place its origin at (x, y) and return its contact grid.
+proc device {type x y args} {
+    set cell [magic::gencell_makecell sky130::$type {*}$args]
+    load $cell
+    save $cell
+    load $::top
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    getcell $cell child 0 0
+    lassign [contacts $cell] sd gates
+    set xs {}
+    set ys {}
+    foreach c $sd {lappend xs [expr {[lindex $c 0] + $x}]; lappend ys [expr {[lindex $c 1] + $y}]}
+    set gys {}
+    set gspans {}
+    foreach c $gates {
+        lappend gys [expr {[lindex $c 1] + $y}]
+        lappend gspans [list [expr {[lindex $c 2] + $x}] [expr {[lindex $c 3] + $x}]]
+    }
+    return [dict create cols [unique $xs] rows [unique $ys] grows [unique $gys] gspans $gspans x $x y $y]
+}
