@@ -268,34 +268,8 @@ foreach net $order {
 }
 set yvdd [expr {$ychannel + $k}]
 
-# drops must not overlap on metal 2
-set spans {}
-foreach d $drops {
-    lassign $d net x y
-    if {![dict exists $bus $net]} {error "no bus for $net"}
-    set yb [dict get $bus $net]
-    lappend spans [list $x [expr {min($y, $yb)}] [expr {max($y, $yb)}] $net]
-}
-set spans [lsort -real -index 0 $spans]
-for {set i 0} {$i < [llength $spans]} {incr i} {
-    lassign [lindex $spans $i] xa ya0 ya1 na
-    for {set j [expr {$i + 1}]} {$j < [llength $spans]} {incr j} {
-        lassign [lindex $spans $j] xb yb0 yb1 nb
-        if {$xb - $xa >= 0.7} break
-        if {$na ne $nb && $yb0 < $ya1 + 0.5 && $ya0 < $yb1 + 0.5} {
-            error "drops of $na and $nb overlap at x = $xa"
-        }
-    }
-}
-
-set reach {}
-foreach d $drops {
-    lassign $d net x y
-    set yb [dict get $bus $net]
-    wire metal2 $x $y $x $yb
-    via2 $x $yb
-    dict lappend reach $net $x
-}
+# DROPS TO THE BUSES
+set reach [drops_to_buses $drops $bus]
 
 # PORTS
 # Every port bus starts at the left edge, and vdd, which no device uses, crosses the block.

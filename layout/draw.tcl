@@ -90,3 +90,36 @@ proc device {type x y args} {
     }
     return [dict create cols [unique $xs] rows [unique $ys] grows [unique $gys] gspans $gspans x $x y $y]
 }
+
+# Every drop rises on metal 2 to its net's bus, after a check that no two drops of
+# different nets come closer than the metal-2 spacing. Returns the x of each net's drops.
+proc drops_to_buses {drops bus} {
+    set spans {}
+    foreach d $drops {
+        lassign $d net x y
+        if {![dict exists $bus $net]} {error "no bus for $net"}
+        set yb [dict get $bus $net]
+        lappend spans [list $x [expr {min($y, $yb)}] [expr {max($y, $yb)}] $net]
+    }
+    set spans [lsort -real -index 0 $spans]
+    for {set i 0} {$i < [llength $spans]} {incr i} {
+        lassign [lindex $spans $i] xa ya0 ya1 na
+        for {set j [expr {$i + 1}]} {$j < [llength $spans]} {incr j} {
+            lassign [lindex $spans $j] xb yb0 yb1 nb
+            if {$xb - $xa >= 0.7} break
+            if {$na ne $nb && $yb0 < $ya1 + 0.5 && $ya0 < $yb1 + 0.5} {
+                error "drops of $na and $nb overlap at x = $xa"
+            }
+        }
+    }
+
+    set reach {}
+    foreach d $drops {
+        lassign $d net x y
+        set yb [dict get $bus $net]
+        wire metal2 $x $y $x $yb
+        via2 $x $yb
+        dict lappend reach $net $x
+    }
+    return $reach
+}
