@@ -185,8 +185,9 @@ whole drawn core and its modes found T1 to T5 before any of it was built.
      - Each cascode is scaled with its branch current, ten and four fingers of the halves'
        device. The zero-input error read by a deck outside the project (-30 pA at ff, 70 C and
        1.98 V) is reconciled with the zero bench in doc/failures/dac-cascode-scaling.md.
-     - The half_balance row of the dac configuration holds i_snk - i_src within 0.01 nA at
-       every corner on the extracted DAC. The zero row at every corner.
+     - The half_difference row of the dac configuration holds i_snk - i_src within 0.01 nA at
+       every corner on the extracted DAC (-0.0038 nA at worst in the CI run of commit 6424996).
+       The zero row at every corner (-1.0 pA at ff_hot, from -16.8 pA).
    * - V2
      - The DAC's cascode bias is a loop with a zero-current state (vcp near VDD turns off the
        cascode that feeds nmidd, and nmidd drives the stack that pulls vcp down), and no bench
@@ -194,8 +195,9 @@ whole drawn core and its modes found T1 to T5 before any of it was built.
      - major
      - A start-up path (an NMOS around the sink reference's cascode that conducts only while vcp
        sits near VDD) and the startup bench.
-     - The locked startup row (settle_ms at most 10 ms) at every corner, and the startup bench
-       at the four crossings (doc/crossings.md).
+     - The locked startup row (settle_ms at most 10 ms) at every corner, 1.96 ms at worst, and
+       the startup bench at the four crossings (doc/crossings.md). doc/failures/dac-startup-stuck.md
+       keeps the runs that found the DAC stuck at every corner.
    * - V3
      - scripts/inl.tcl counted low-end saturation only at code 0. With the comparator's offset
        above the OTA's the lowest code is 1, and a table saturated six codes inside the range
@@ -218,7 +220,10 @@ whole drawn core and its modes found T1 to T5 before any of it was built.
      - major
      - make frame1024 converts 1,024-cycle frames at +-9 nA on the extracted core at ff_hot and
        runs the model at the same currents with the characterised and the nominal parameters.
-     - doc/frame1024.md, and the datasheet's table of the three codes.
+     - doc/frame1024.md and the datasheet. With the halves balanced both parameter sets give the
+       transistors' codes at ff_hot, so the record also compares each frame's residue (VOUT at
+       its last rising edge): 13.2 mV from the transistors with the characterised parameters
+       against 88.3 mV with the nominal ones.
    * - V6
      - The characterisation read the OTA's output range open loop at the rails (0.08 V and
        1.75 V), so the model held full gain far past the folded cascode's range.

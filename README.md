@@ -32,38 +32,45 @@ integrator, times the DAC and counts the ones of each frame into the code.
 
 ## Results
 
-The OTA, the DAC and Cint are drawn, and every whole-circuit row below simulates their extracted
-netlists with the bias mirror, the comparator and the kit's logic cells as schematics. The DAC's
-extraction is merged back to the schematic's device count before simulation (dummies dropped,
-parallel fingers joined with m and mult). The figures come from one clean-clone run of `.ci/run`
-(`make test`) at commit 53f0879, and a second run at 18604bc printed the same figures. The mismatch rows give the range of 30 fixed-seed samples at each
-corner. doc/datasheet.md names the run of every other figure.
+Every analog block is drawn, and every whole-circuit row below simulates the extracted netlists of
+the OTA, the DAC, Cint, the comparator and the bias mirror, with the kit's logic cells at the
+boundary as schematics. The DAC's and the bias's extractions are merged back to their schematics'
+device counts before simulation (dummies dropped, parallel fingers joined with m and mult). The
+figures come from the clean-clone run of `.ci/run` (`make test`) at commit 6424996, pinned to two
+cores, which printed the same figures as the run of commit 884fdb0 for every row the two share. The
+mismatch rows give the range of 30 fixed-seed samples at each corner. doc/datasheet.md names the run
+of every other figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Code error at +5 nA / -5 nA, 256 cycles (counts) | +-6 | -1 / 0 | 0 / 0 | 0 / +1 | met (function_typ, function) |
-| Codes at +9 nA / -9 nA, 256 cycles (ideal 243.2 / 12.8) | | 243 / 13 | 243 / 13 | 242 / 13 | |
-| Gain error (%FS) | +-2 | -0.17 | -0.17 | -0.61 | met |
-| Offset error (%FS) | +-2 | 0.00 | 0.00 | -0.20 | met |
+| Code error at +5 nA / -5 nA, 256 cycles (counts) | +-6 | 0 / 0 | -1 / 0 | 0 / 0 | met (function_typ, function) |
+| Codes at +9 nA / -9 nA, 256 cycles (ideal 243.2 / 12.8) | | 243 / 13 | 243 / 13 | 243 / 13 | |
+| Gain error (%FS) | +-2 | -0.17 | -0.17 | -0.17 | met |
+| Offset error (%FS) | +-2 | 0.00 | 0.00 | 0.00 | met |
 | Input current noise 0.1 Hz to 100 Hz, .noise estimate, worse DAC state (pA rms) | 10 (stretch 4) | 0.53 | 0.52 | 0.54 | met, stretch met |
 | Electrode potential error under mismatch (mV) | +-10 | -0.96 to 1.47 | -1.02 to 1.42 | -0.89 to 1.52 | met |
-| Offset error under mismatch (%FS) | +-2 | -0.24 to 0.09 | -0.22 to 0.12 | -0.25 to 0.06 | met |
-| Gain error under mismatch (%FS) | +-2 | -0.39 to 0.23 | -0.21 to 0.44 | -0.55 to 0.01 | met |
-| Loop phase margin (deg) | 55 min | 124.4 | 126.1 | 121.9 | met |
-| Zero-input error at 70 C (pA) | +-20 (stretch) | -11.4 | -7.5 | -16.8 | stretch met |
-| Supply power at 1.8 V, sequencer's gate netlist included (uW) | 30 max | 19.80 | | | met |
-| INL of the model, 1,024 cycles, -9 nA to +9 nA (LSB) | 2 max | | 0.65 | 0.72 | met |
-| Model minus extracted transistors at +5 nA / -5 nA, 256 cycles (counts) | +-2 | +1 / 0 | 0 / +1 | 0 / 0 | met (agreement) |
+| Offset error under mismatch (%FS) | +-2 | -0.13 to 0.08 | -0.14 to 0.08 | -0.13 to 0.07 | met |
+| Gain error under mismatch (%FS) | +-2 | -0.22 to 0.32 | -0.07 to 0.51 | -0.35 to 0.16 | met |
+| Loop phase margin (deg) | 55 min | 124.3 | 125.9 | 121.7 | met |
+| Start-up time after a supply ramp (ms) | 10 max | 1.76 | 1.96 | 1.81 | met |
+| Zero-input error at 70 C (pA) | +-20 (stretch) | -0.51 | -0.07 | -1.02 | stretch met |
+| Supply power at 1.8 V, sequencer's gate netlist included (uW) | 30 max | 19.81 | | | met |
+| INL of the model, 1,024 cycles, -9 nA to +9 nA (LSB) | 2 max | | 0.60 | 0.72 | met |
+| Model minus extracted transistors at +5 nA / -5 nA, 256 cycles (counts) | +-2 | 0 / 0 | +1 / 0 | 0 / 0 | met (agreement) |
 | Sequencer self-checking bench, failures (Verilator) | 0 | 0 | | | met |
 | Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | | met |
 | Routed sequencer, setup / hold slack over slow and fast corners, 5% derate (ns) | 0 min | 2997.2 / 0.121 | | | met |
 | Routed sequencer, routing and antenna violations | 0 | 0 | | | met |
 | OTA drawn: phase margin (deg), ota configuration | 55 min | 124.9 | 126.5 | 122.4 | met, DRC 0, LVS match, 9,435 um2 |
-| DAC drawn: gain error of its halves (%FS), dac configuration | +-2 | -0.12 | +0.08 | -0.30 | met, DRC 0, LVS match, 94,152 um2 |
-| Cint drawn: swing margin at 1.62 V (mV), cint configuration | 0 min | 191.0 | 204.5 | 173.9 | met, DRC 0, LVS match, 2,349 um2 |
-| Planted faults: bias mirror as a diode, DAC reference mirror source on a wrong net, one DAC period too many, broken Cint strap | caught | | | | all four caught |
+| DAC drawn: gain error of its halves (%FS), dac configuration | +-2 | +0.03 | +0.20 | -0.12 | met, DRC 0, LVS match, 96,426 um2 |
+| DAC drawn: sink half less source half (nA), dac configuration | +-0.01 | -0.0034 | -0.0026 | -0.0038 | met |
+| Cint drawn: swing margin at 1.62 V (mV), cint configuration | 0 min | @@CINT@@ | met, DRC 0, LVS match, 2,349 um2 |
+| Comparator drawn: trip point against VREF (mV), comparator configuration | +-20 | -0.53 | -0.53 | +0.48 | met, DRC 0, LVS match, 1,468 um2 |
+| Bias drawn: DAC reference against the bench reference (%), bias configuration | +-0.3 | -0.05 | -0.18 | +0.05 | met, DRC 0, LVS match, 35,516 um2 |
+| Planted faults: bias DAC mirror as a diode, bias DAC mirror source on a wrong net, one DAC period too many, broken Cint strap | caught | | | | all four caught |
 
-The last lines of the four `signoff run`s were `SIGNOFF PASS` for roustat, ota, cint and dac, with `signoff/pending` empty. Only `SIGNOFF PASS` is signed off.
+The last lines of the six `signoff run`s were `SIGNOFF PASS` for roustat, ota, cint, dac,
+comparator and bias, with `signoff/pending` empty. Only `SIGNOFF PASS` is signed off.
 
 ## Set-up and use
 
@@ -86,11 +93,10 @@ Other targets, with their run times on this 8-core machine:
 | `make seq`, `make flow` | the sequencer's Verilator testbench with the Icarus reset test, and its OpenROAD flow | 17 s, about 80 s |
 | `make gds`, `make dac-merged`, `make bias-merged`, `make power-netlist` | the five layouts, the merged DAC and bias netlists, the sequencer's gate netlist as kit subcircuits | seconds each |
 
-`make test` took 36 and 50 minutes on 8 cores in two clean-clone runs with the same figures
-(doc/ci_time.md, with the estimate for 2 cores). `make typ`
-simulates one frame of the extracted core. It was not timed on the merged DAC netlist, where a
-300 us slice of it took 67 s of ngspice, so we expect about 7 minutes. CI runs `.ci/run`, which installs the Debian packages it uses (make, tcl), checks the tools
-of the image and then calls `make test`.
+`make test` took @@TESTTIME@@ in a clean clone pinned to two cores (doc/ci_time.md, with every
+bench's CPU minutes). `make typ` simulates one frame of the fully extracted core and took 8 min 30 s
+beside other runs. CI runs `.ci/run`, which installs the Debian packages it uses (make, tcl), checks
+the tools of the image and then calls `make test`.
 
 The project needs these tools, which the machine image provides:
 
@@ -129,9 +135,13 @@ doc/design_review.rst keeps every review finding with the test or run that cover
 
 Every row of the specification is built and met in the last CI run, and `signoff/pending` is
 empty. The whole converter runs on transistors with the sequencer in the loop, on the extracted
-OTA, DAC and Cint. The real-number model is characterised from the same netlists at each corner,
-and the power bench runs the sequencer's synthesized netlist on kit-cell transistors. Four faults
-are planted, and each is caught: a bias-mirror slip (the gain row under mismatch), the DAC reference
-mirror's source on a wrong net (the model's INL row), a sequencer frame one DAC period too long (the
-sequencer's testbench) and a broken top-plate strap in the Cint layout (LVS). The bias mirror and
-the comparator are not drawn, and the crossings were last run on the schematic.
+netlists of all five analog blocks. The DAC's cascodes are scaled with their branch currents, which
+brings its halves within 0.004 nA of each other, and a start-up device takes the DAC out of the
+zero-current state that its cascode bias has after a supply ramp. The real-number model is
+characterised from the same netlists at each corner, and `make frame1024` holds it to 1,024-cycle
+frames of the transistors at ff_hot. Four faults are planted, and each is caught: the bias mirror's
+DAC reference drawn as a diode (the bias configuration's dac_reference row), its source on a wrong
+net (the model's INL row), a sequencer frame one DAC period too long (the sequencer's testbench)
+and a broken top-plate strap in the Cint layout (LVS). The crossings were run on the fully
+extracted core. The three modes (conversion length, free-running bitstream and power-down) are not
+built yet.

@@ -11,20 +11,22 @@ The ideal code is N (I_in + I_ref) / (2 I_ref) with I_ref = 10 nA, saturated at 
 1024-cycle code is 19.53 pA, and one count of a 256-cycle code is 78 pA (0.39% of the 20 nA full
 scale).
 
-The OTA, the DAC and the integrating capacitor with its reset are drawn in Magic from the kit's
-device generators. Every whole-circuit figure in the results below simulates their extracted
-netlists, with the bias mirror, the comparator and the kit's logic cells as schematics (transistors
-with junction areas and estimated wire loads). The DAC's extraction keeps every drawn finger and
-dummy (727 devices), and `make dac-merged` drops the dummies and joins parallel fingers with m and
-mult before simulation, which leaves the schematic's 247 devices with every extracted capacitor. Block and crossing figures say which they come from,
-and each figure names the run that made it.
+Every analog block (the OTA, the DAC, the integrating capacitor with its reset, the comparator and
+the bias mirror) is drawn in Magic from the kit's device generators. Every whole-circuit figure in
+the results below simulates their extracted netlists, with the kit's logic cells at the boundary as
+schematics (transistors with junction areas). The extractions of the DAC (743 devices) and the bias
+mirror (122 devices) keep every drawn finger and dummy, and `make dac-merged` and `make bias-merged`
+drop the dummies whose every terminal is on a supply and join parallel fingers with m and mult
+before simulation. That leaves the schematics' 248 and 42 devices with every extracted capacitor.
+Block and crossing figures say which netlist they come from, and each figure names the run that
+made it.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V |
-| vref | input | 0.6 V electrode potential, set from the bench. The core loads it with 2 pF (comparator balance capacitor) |
+| vref | input | 0.6 V electrode potential, set from the bench. The core loads it with about 2.1 pF (the comparator's 2 pF balance capacitor and its wiring) |
 | we | analog | working electrode, held at VREF |
 | dump | analog | return of the DAC half that is not on WE, tied to VREF |
 | iref | input | 100 nA reference current into an NMOS diode at 0.62 V to 0.68 V |
@@ -64,7 +66,7 @@ counts as never settled.
 
 | Corner | Start-up time (ms) | Run |
 |---|---|---|
-| tt, ss_cold, ff_hot | @@STARTUP@@ | startup row of the CI run |
+| tt / ss_cold / ff_hot | 1.76 / 1.96 / 1.81 | startup row of the CI run |
 | ss, 0 C, 1.62 V, res and cap low | 1.96 | make crossings |
 | ff, 70 C, 1.62 V, res and cap high | 1.90 | make crossings |
 | sf, 0 C, 1.62 V | 1.86 | make crossings |
@@ -76,58 +78,65 @@ the start-up time, 2 ms at most, which is a fifth of one 1,024-cycle frame.
 
 ## Results
 
-All row figures come from one clean-clone run of `.ci/run` (`make test`, four `signoff run`s) at
-commit 53f0879. The whole-circuit rows simulate the extracted OTA, DAC and Cint with the bias,
-the comparator and the kit cells as schematics. The inl and agreement rows take the model, which is
+All row figures come from the clean-clone run of `.ci/run` (`make test`, six `signoff run`s) at
+commit 6424996, pinned to two cores. The run of commit 884fdb0, whose circuits are the same,
+printed the same figure for every row of roustat, ota, dac, comparator and bias. The whole-circuit
+rows simulate all five extracted blocks. The inl and agreement rows take the model, which is
 characterised at each corner from the same netlists. The mismatch rows give the range of 30
 fixed-seed samples at each corner. The noise is an estimate from .noise with the DAC held in each
 state, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| Codes at +5 nA / -5 nA, 256 cycles (ideal 192 / 64) | +-6 counts | 191 / 64 | 192 / 64 | 192 / 65 | transistors, extracted core |
-| Codes at +9 nA / -9 nA, 256 cycles (ideal 243.2 / 12.8) | | 243 / 13 | 243 / 13 | 242 / 13 | transistors, extracted core |
-| Gain error (%FS) | +-2 | -0.17 | -0.17 | -0.61 | transistors, extracted core |
-| Offset error (%FS) | +-2 | 0.00 | 0.00 | -0.20 | transistors, extracted core |
+| Codes at +5 nA / -5 nA, 256 cycles (ideal 192 / 64) | +-6 counts | 192 / 64 | 191 / 64 | 192 / 64 | transistors, extracted core |
+| Codes at +9 nA / -9 nA, 256 cycles (ideal 243.2 / 12.8) | | 243 / 13 | 243 / 13 | 243 / 13 | transistors, extracted core |
+| Gain error (%FS) | +-2 | -0.17 | -0.17 | -0.17 | transistors, extracted core |
+| Offset error (%FS) | +-2 | 0.00 | 0.00 | 0.00 | transistors, extracted core |
 | Input current noise, 0.1 Hz to 100 Hz, source / sink half on WE (pA rms) | 10 (stretch 4) | 0.43 / 0.53 | 0.42 / 0.52 | 0.44 / 0.54 | transistors, extracted core |
 | Electrode potential error under mismatch (mV) | +-10 | -0.96 to 1.47 | -1.02 to 1.42 | -0.89 to 1.52 | transistors, extracted core |
-| Offset error under mismatch (%FS) | +-2 | -0.24 to 0.09 | -0.22 to 0.12 | -0.25 to 0.06 | transistors, extracted core |
-| Gain error under mismatch (%FS) | +-2 | -0.39 to 0.23 | -0.21 to 0.44 | -0.55 to 0.01 | transistors, extracted core |
-| Loop phase margin with Cint, cell and real loads (deg) | 55 min | 124.4 | 126.1 | 121.9 | transistors, extracted core |
-| Zero-input error at 70 C (pA) | +-20 (stretch) | -11.4 | -7.5 | -16.8 | transistors, extracted core |
-| Supply power of the whole IP, sequencer included (uW) | 30 max | 19.80 | | | transistors, extracted core and gate netlist |
-| Analog core power during conversion (uW) | | 19.66 | 17.35 | 22.14 | transistors, extracted core (conv5) |
-| INL of the 1,024-cycle code over -9 nA to +9 nA (LSB) | 2 max | | 0.65 | 0.72 | model |
-| Model minus transistors at +5 nA / -5 nA, 256 cycles (counts) | +-2 | +1 / 0 | 0 / +1 | 0 / 0 | model and extracted core |
+| Offset error under mismatch (%FS) | +-2 | -0.13 to 0.08 | -0.14 to 0.08 | -0.13 to 0.07 | transistors, extracted core |
+| Gain error under mismatch (%FS) | +-2 | -0.22 to 0.32 | -0.07 to 0.51 | -0.35 to 0.16 | transistors, extracted core |
+| Loop phase margin with Cint, cell and real loads (deg) | 55 min | 124.3 | 125.9 | 121.7 | transistors, extracted core |
+| Start-up time after a supply ramp (ms) | 10 max | 1.76 | 1.96 | 1.81 | transistors, extracted core |
+| Zero-input error at 70 C (pA) | +-20 (stretch) | -0.51 | -0.07 | -1.02 | transistors, extracted core |
+| Supply power of the whole IP, sequencer included (uW) | 30 max | 19.81 | | | transistors, extracted core and gate netlist |
+| Analog core power during conversion (uW) | | 19.68 | 17.37 | 22.17 | transistors, extracted core (conv5) |
+| INL of the 1,024-cycle code over -9 nA to +9 nA (LSB) | 2 max | | 0.60 | 0.72 | model |
+| Model minus transistors at +5 nA / -5 nA, 256 cycles (counts) | +-2 | 0 / 0 | +1 / 0 | 0 / 0 | model and extracted core |
 | Sequencer testbench failures (Verilator), outputs unknown after reset (Icarus) | 0, 0 | 0, 0 | | | RTL |
 | Routed sequencer: setup / hold slack, slow and fast corners, 5% derate (ns) | 0 min | 2997.2 / 0.121 | | | flow |
 | Routed sequencer: routing and antenna violations | 0 | 0 | | | flow |
 
-The codes at +-5 nA moved by one count at tt, ss_cold and ff_hot against the CI run of commit
-30ba2fb (192 / 64, 191 / 65 and 192 / 64 then). The DAC's layout changed between the two runs (its
-drive lines were moved away from WE and the common nodes of the steering pairs), and the DAC is
-now simulated from the merged extraction. conv5 also became a command bench that runs the same
-conversion deck through scripts/model.tcl. Before the layout change that bench read 192 / 64 at tt,
-the same codes as the deck bench.
+Against the run of commit 53f0879, with three blocks drawn and the DAC's cascodes unscaled, the
+gain error at ff_hot went from -0.61 to -0.17 %FS, the offset error at ff_hot from -0.20 to 0.00
+%FS and the zero-input error at ff_hot from -16.8 to -1.0 pA, because the sink half no longer runs
+0.3 % strong. The ideal codes at +-5 nA are whole numbers, so a small error can move a code by one
+either way. At +5 nA and ss_cold the transistors read 191, with VOUT 60 mV below VREF at the frame's
+last rising edge (0.6 count of residue), and the model 192.
 
 The power bench runs the whole IP at tt and 1.8 V with the flow's synthesized netlist of the
 sequencer (180 kit cells, 39 of them flip-flops) on transistors in place of d_cosim, driven by the
 bench clock through one kit clock buffer. It averages the supply current over the reset period and
-the first 40 DAC periods of a frame at +5 nA (35 us to 445 us). The analog core and its boundary
-cells took 19.67 uW and the sequencer with its clock buffer 0.13 uW. The window leaves out the
-frame's end, where the code register loads once a frame, and the rest of the frame, whose counter
-activity is the same as in the window. Its post script fails the run unless the gate-level
-sequencer opens the reset at the falling edge at 45 us, as the RTL does, and SNK is high for about
-three quarters of the window.
+the first 10 DAC periods of a frame at +5 nA (35 us to 145 us). The analog core and its boundary
+cells took 19.68 uW and the sequencer with its clock buffer 0.13 uW. The window was 40 DAC periods
+until commit 2240ad4, and the shorter one read 19.792 uW against 19.80 uW at the same circuits,
+at a quarter of the cost (doc/ci_time.md). It leaves out the rest of the frame, whose counter
+activity is the same as in the window, and the frame's end, where the code register loads once a
+frame. Its post script fails the run unless the gate-level sequencer opens the reset at the falling
+edge at 45 us, as the RTL does, and SNK is high for about three quarters of the window.
 
 The same run planted four faults in copies of the project, and each was caught:
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| The bias block's DAC mirror drawn as a second diode | tests/faults/bias_dac_mirror_diode.patch | gain row under mismatch |
-| The source of the bias block's DAC reference mirror on a wrong net | tests/faults/bias_dac_mirror_source.patch | inl row (the model's DAC halves fall and its code saturates inside +-9 nA) |
+| The bias mirror's DAC reference drawn as a second diode, in the schematic and the layout | tests/faults/bias_dac_mirror_diode.patch | dac_reference row of the bias configuration, at every corner |
+| The source of the bias mirror's DAC reference on a wrong net, in the schematic and the layout | tests/faults/bias_dac_mirror_source.patch | inl row (the model's DAC halves fall and its code saturates inside +-9 nA) |
 | One DAC period too many in every frame | tests/faults/seq_extra_dac_period.patch | sequencer testbench |
 | One top-plate strap of Cint starting a row too high | tests/faults/cint_strap_short.patch | LVS of the cint configuration |
+
+Each bias fault patches circuits/bias.spice and layout/bias.tcl together, and its build remakes the
+bias GDS and its merged netlist in the copy, because every row simulates the extracted bias. LVS of
+each faulty copy still matches its own schematic.
 
 ## Drawn blocks
 
@@ -139,7 +148,7 @@ configurations the other blocks are simulated without wiring. Every whole-circui
 roustat configuration simulates all five extractions. The DAC's and the bias's extractions are
 merged before simulation (dummies dropped, parallel fingers joined with m and mult), and LVS
 matches the merged netlists against the schematics device for device. Figures are from the CI run
-@@RUN@@.
+at commit 6424996 that the results name.
 
 @@DRAWNTABLE@@
 
@@ -176,7 +185,13 @@ matches the merged netlists against the schematics device for device. Figures ar
 
 The plots are drawn by `$PYTHON_EXE scripts/layout_png.py` from the GDS that `make gds` writes.
 
-@@QFC@@
+The drawn DAC puts a net charge of 0.096 fC a transition into WE at tt, 0.083 fC at ss_cold and
+0.125 fC at ff_hot (dac_block q_fc in the dac configuration), against 0.2 fC in the INL budget. WE
+and the common nodes of the steering pairs are wired on metal-3 straps above the device rows, away
+from the switch drives. The figure was 0.055 fC to 0.075 fC before the start-up device was drawn,
+because an accidental 0.3 fF from the snk drive bus to the vcn bus used to cancel about 0.04 fC. We
+did not redraw that coupling on purpose (doc/failures/dac-cascode-scaling.md). The first drawing of
+the DAC read 0.32 fC to 0.52 fC (the failure note on the DAC's drive coupling has every attempt).
 
 ## Model and INL
 
@@ -189,13 +204,13 @@ The characterisation takes about a minute of one core at each corner.
 
 | Parameter, from the inl bench of the CI run | ss_cold | ff_hot |
 |---|---|---|
-| Source / sink half (nA) | 9.985 / 9.999 | 10.017 / 10.044 |
-| Charge into WE towards the source / the sink (fC) | -0.121 / +0.221 | -0.393 / +0.537 |
+| Source / sink half (nA) | 9.982 / 9.979 | 10.014 / 10.010 |
+| Charge into WE towards the source / the sink (fC) | -0.074 / +0.239 | -0.337 / +0.579 |
 | OTA gm (uS), DC gain (dB), offset (mV) | 68.9, 72.5, -0.04 | 62.6, 70.7, +0.08 |
 | Cint (pF) | 2.37 | 1.85 |
 | Leakage into WE (fA) | -0.6 | -133 |
 | Charge of a reset opening (fC) | -0.71 | -2.22 |
-| INL with the steering charge / without it (LSB) | 0.65 / 0.53 | 0.72 / 0.58 |
+| INL with the steering charge / without it (LSB) | 0.60 / 0.61 | 0.72 / 0.53 |
 
 `make sweep` records the code against current over +-10.5 nA in eighth-LSB steps at the three
 corners (doc/sweep.md, run on the circuits of commit 53f0879). The worst endpoint INL over +-9 nA
@@ -270,10 +285,11 @@ that `tclsh scripts/conv_post.tcl -decisions` reads from it.
 
 ## Blocks
 
-Block figures from the block benches, each run as
+Block figures from the block benches. The OTA, integrator and pm rows were run as
 `signoff sim signoff/roustat.toml BENCH --corner CORNER` on the schematic when the block was first
-committed. The pm plateau is from the pm bench before it took the real bias, DAC and comparator
-loads, which moved it by less than 0.1 dB at tt.
+committed. The dac_block, comparator_block and bias_block rows are from the drawn blocks' own
+configurations in the CI run at commit 6424996. The pm plateau is from the pm bench before it took
+the real bias, DAC and comparator loads, which moved it by less than 0.1 dB at tt.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -283,20 +299,20 @@ loads, which moved it by less than 0.1 dB at tt.
 | integrator_block | double-layer time constant (us) | 2.74 | 2.64 | 2.89 |
 | integrator_block | charge released at reset opening (fC) | -1.10 | -0.69 | -1.62 |
 | pm | loop gain plateau above 1 MHz (dB) | -4.9 | -4.4 | -5.7 |
-| dac_block | source half (nA) | 10.002 | 9.985 | 10.017 |
-| dac_block | sink half (nA) | 10.021 | 9.999 | 10.044 |
-| dac_block | net charge per transition, pair average (fC) | 0.041 | 0.022 | 0.058 |
-| dac_block, drawn DAC (dac configuration) | net charge per transition, pair average (fC) | 0.055 | 0.050 | 0.075 |
-| dac_block | noise of the half on WE, 0.1 Hz to 100 Hz (pA rms) | 0.37 to 0.47 | 0.36 to 0.46 | 0.38 to 0.48 |
-| bias_block | power, reference and OTA bias (uW) | 1.08 | 0.96 | 1.20 |
-| comparator_block | wrong decisions at 1 mV and more | 0 | 0 | 0 |
-| comparator_block | decision delay at 1 mV (ns) | 11.2 | 135.8 | 4.3 |
-| comparator_block | power with its clock and output buffers (uW) | 0.051 | 0.038 | 0.080 |
+| dac_block, drawn | source half (nA) | 9.9986 | 9.9815 | 10.0135 |
+| dac_block, drawn | sink half (nA) | 9.9952 | 9.9789 | 10.0097 |
+| dac_block, drawn | net charge per transition, pair average (fC) | 0.096 | 0.083 | 0.125 |
+| dac_block, drawn | noise of the half on WE, 0.1 Hz to 100 Hz (pA rms) | 0.37 to 0.47 | 0.36 to 0.46 | 0.38 to 0.48 |
+| dac_block, drawn | power of the DAC with its reference (uW) | 0.32 | 0.28 | 0.44 |
+| bias_block, drawn | power, reference and OTA bias (uW) | 1.08 | 0.96 | 1.20 |
+| comparator_block, drawn | wrong decisions at 1 mV and more | 0 | 0 | 0 |
+| comparator_block, drawn | decision delay at 1 mV (ns) | 14.9 | 181.0 | 6.1 |
+| comparator_block, drawn | power with its clock and output buffers (uW) | 0.070 | 0.054 | 0.103 |
 
 Mismatch at the block level (fixed seeds, `--samples`): the OTA's VOUT offset in the pm bench has a
 sigma of 0.52 mV (30 samples at each corner), the DAC halves 0.20% (source) and 0.15% (sink) against
 the reference (10 samples at tt), and the comparator's offset 2.5 mV (30 samples at tt) to 3.2 mV
-(10 samples at ss_cold).
+(10 samples at ss_cold). These were run on the schematics, before the DAC's cascodes were scaled.
 
 Each transition of a DAC half carries 0.19 fC to 0.51 fC, and the two directions cancel in pairs to
 the averages above. Only the transitions that park and unpark the DAC at a frame's ends stay
@@ -370,51 +386,54 @@ moved the gain estimate from -0.30 %FS to -1.62 %FS.
 ## Error budget
 
 The budget's shares against what the benches measured. Offset and gain are in % of full scale for a
-256-cycle code, taken at the worst corner or sample. Mismatch and conv9 figures are from
-the CI run at commit 53f0879 on the extracted core, the steering charge from dac_block on the drawn
-DAC, the others from the block benches on the schematic.
+256-cycle code, taken at the worst corner or sample. Mismatch, zero, noise, conv9, power and the
+drawn blocks' figures are from the CI run at commit 6424996 on the fully extracted core, the others
+from the block benches on the schematic.
 
 | Offset source | Share (%FS) | Measured (%FS) | Run |
 |---|---|---|---|
-| DAC imbalance, with the electrode error driving 100 MOhm, under mismatch | 0.65 | 0.25 | mismatch, 90 samples |
+| DAC imbalance, with the electrode error driving 100 MOhm, under mismatch | 0.65 | 0.14 | mismatch, 90 samples |
 | Electrode error alone (1.52 mV into 100 MOhm is 15.2 pA) | 0.25 | 0.08 | mismatch, 90 samples |
-| Leakage into WE at 70 C | 0.1 | 0.005 (0.9 pA) | zero at ff_hot |
-| Steering charge (0.075 fC a transition on the drawn DAC, 26 transitions) and reset release (2.2 fC) | 0.05 | 0.008 | dac_block in the dac configuration, inl characterisation at ff_hot |
-| Whole offset error, quantization included | 2.0 | 0.20 | conv9 at ff_hot |
+| Leakage into WE at 70 C | 0.1 | 0.005 (about 1 pA) | zero at ff_hot |
+| Steering charge (0.125 fC a transition on the drawn DAC, 26 transitions) and reset release (2.2 fC) | 0.05 | 0.011 | dac_block in the dac configuration, inl characterisation at ff_hot |
+| Whole offset error, quantization included | 2.0 | 0.00 | conv9 at every corner |
 
 | Gain source | Share (%FS) | Measured (%FS) | Run |
 |---|---|---|---|
-| DAC average against the reference, under mismatch | 0.6 | 0.55 | mismatch at ff_hot, 30 samples |
+| DAC average against the reference, under mismatch | 0.6 | 0.51 | mismatch at ss_cold, 30 samples |
 | Bench reference through 100 GOhm | 0.02 | 0.013 (from 1.34% at 1 GOhm) | dac_block at ff_hot |
 | DAC output resistance, WE against DUMP | 0.1 | 0.001 per 20 mV | dac_block |
-| Whole gain error, quantization included | 2.0 | 0.61 | conv9 at ff_hot |
+| Whole gain error, quantization included | 2.0 | 0.17 | conv9 at every corner |
 
 | Noise source, 0.1 Hz to 100 Hz | Share (pA rms) | Measured (pA rms) | Run |
 |---|---|---|---|
-| DAC half on WE with its reference and bias mirrors | 5.8 | 0.37 to 0.48 | dac_block |
+| DAC half on WE with its reference and bias mirrors | 5.8 | 0.36 to 0.48 | dac_block, drawn DAC |
 | Whole input current noise, OTA and cell included | 5.9 | 0.54 | noise at ff_hot |
 
 | Power at tt, 1.8 V | Budget (uW) | Measured (uW) | Run |
 |---|---|---|---|
 | OTA | 14.4 | 19.0 (10.58 uA) | ota_block |
-| Bias mirror, reference included | 1.5 | 1.08 | bias_block |
-| DAC with its reference | 0.5 | 0.31 | dac_block |
-| Comparator, latch and kit buffers | 0.5 | 0.05 | comparator_block |
+| Bias mirror, reference included | 1.5 | 1.08 | bias_block, drawn bias |
+| DAC with its reference | 0.5 | 0.32 | dac_block, drawn DAC |
+| Comparator, latch and kit buffers | 0.5 | 0.07 | comparator_block, drawn comparator |
 | Sequencer with its clock buffer | 2 | 0.13 | power bench |
-| Analog core as a whole | 16.9 | 19.67 | power bench |
-| Whole IP | 18.9 | 19.80 | power bench |
+| Analog core as a whole | 16.9 | 19.68 | power bench |
+| Whole IP | 18.9 | 19.81 | power bench |
 
 The OTA is 4.6 uW over its share, because the lvt PMOS pair reaches a gm/Id of only 19 to 21 per
 volt and the cascode branches need 1 uA each to keep the gm above 60 uS at ff and 70 C. The
 sequencer takes far less than its share, so the whole IP stays 10 uW under the limit of 30 uW.
 
-The mismatch gain figure at ff_hot uses most of the gain share. The systematic part (-0.30 %FS at
-ff_hot in dac_block) comes from the ib_dac mirror of the bias block and the DAC's own mirrors.
+The gain under mismatch at ss_cold uses most of the gain share (0.51 of 0.6 %FS). Its systematic
+part is +0.20 %FS at ss_cold in the drawn DAC's dac_block, where the bias mirror's DAC reference
+(-0.18 % at that corner, the same on its schematic and its extraction) adds to the DAC's own
+mirrors. The bias row holds the reference to
+half of the share.
 
 | INL source, 1,024-cycle code over +-9 nA | Share (LSB) | Measured (LSB) | Run |
 |---|---|---|---|
-| Residue pattern of the loop with the double layer's lag | 0.65 | 0.53 to 0.58 | inl, steering charge set to zero |
-| Steering charge, 0.2 fC a transition | 1.0 | 0.12 to 0.14 (difference of the two INL figures) | inl |
+| Residue pattern of the loop with the double layer's lag | 0.65 | 0.53 to 0.61 | inl, steering charge set to zero |
+| Steering charge, 0.2 fC a transition | 1.0 | -0.02 to 0.19 (difference of the two INL figures) | inl |
 | Whole INL | 2.0 | 0.72 | inl at ff_hot |
 
 ## Not measured yet
