@@ -29,8 +29,12 @@ $(SEQ_VVP): $(SEQ_RTL)
 # DRAWN BLOCKS
 gds: $(GDS)
 
+# Magic exits 0 after an error in a script, so a layout counts as built only when its GDS
+# has been written anew.
 build/layout/%.gds: layout/%.tcl
+	@rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || (cat build/layout/$*.log; exit 1)
+	@test -s $@ || (grep -i "error" build/layout/$*.log | grep -v "out-of-date timestamp" | tail -5; echo "$< wrote no $@" >&2; exit 1)
 
 $(GDS): | build/layout
 

@@ -8,7 +8,7 @@ file mkdir build/layout/bias_mag
 cd build/layout/bias_mag
 
 # HELPERS
-set top bias
+set layout_cell bias
 source [file join $root layout draw.tcl]
 
 # Every drop runs on metal 2 from a terminal up to its net's bus in the channel.

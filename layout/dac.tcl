@@ -8,7 +8,7 @@ file mkdir build/layout/mag
 cd build/layout/mag
 
 # HELPERS
-set top dac
+set layout_cell dac
 source [file join $root layout draw.tcl]
 
 # Every drop runs on metal 2 from a terminal to its net's bus in the channel.

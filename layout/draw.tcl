@@ -1,5 +1,5 @@
 # Drawing helpers of the DAC and the bias mirror. The script that sources this file
-# names its top cell in the global variable top.
+# names its top cell in the global variable layout_cell.
 
 proc g {v} {
     return [format %.3f [expr {round($v * 200.0) / 200.0}]]
@@ -75,7 +75,7 @@ proc device {type x y args} {
     set cell [magic::gencell_makecell sky130::$type {*}$args]
     load $cell
     save $cell
-    load $::top
+    load $::layout_cell
     box [g $x]um [g $y]um [g $x]um [g $y]um
     getcell $cell child 0 0
     lassign [contacts $cell] sd gates
