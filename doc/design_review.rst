@@ -186,7 +186,7 @@ whole drawn core and its modes found T1 to T5 before any of it was built.
        device. The zero-input error read by a deck outside the project (-30 pA at ff, 70 C and
        1.98 V) is reconciled with the zero bench in doc/failures/dac-cascode-scaling.md.
      - The half_difference row of the dac configuration holds i_snk - i_src within 0.01 nA at
-       every corner on the extracted DAC (-0.0038 nA at worst in the CI run of commit 6424996).
+       every corner on the extracted DAC (-0.0038 nA at worst in the CI run of commit f2e8b37).
        The zero row at every corner (-1.0 pA at ff_hot, from -16.8 pA).
    * - V2
      - The DAC's cascode bias is a loop with a zero-current state (vcp near VDD turns off the
@@ -310,7 +310,7 @@ the plan, the locked limits and the landed design found W1 to W5.
        and the modes.
      - major
      - The drawn core brings the pinned run under 80 minutes, so that the modes fit within 90.
-     - The pinned clean-clone run recorded in doc/ci_time.md.
+     - The clean-clone run of commit f2e8b37 pinned to two cores took 65 min 20 s (doc/ci_time.md).
    * - W5
      - The power-down current left out the clock and the sequencer, which keep running in
        power-down.

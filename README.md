@@ -36,9 +36,9 @@ Every analog block is drawn, and every whole-circuit row below simulates the ext
 the OTA, the DAC, Cint, the comparator and the bias mirror, with the kit's logic cells at the
 boundary as schematics. The DAC's and the bias's extractions are merged back to their schematics'
 device counts before simulation (dummies dropped, parallel fingers joined with m and mult). The
-figures come from the clean-clone run of `.ci/run` (`make test`) at commit 6424996, pinned to two
-cores, which printed the same figures as the run of commit 884fdb0 for every row the two share. The
-mismatch rows give the range of 30 fixed-seed samples at each corner. doc/datasheet.md names the run
+figures come from the clean-clone run of `.ci/run` (`make test`) at commit f2e8b37, pinned to two
+cores. For every row that both runs hold, it printed the same figures, to the digits of this
+table, as the run of commit 884fdb0 from which the table was first filled. The mismatch rows give the range of 30 fixed-seed samples at each corner. doc/datasheet.md names the run
 of every other figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -64,7 +64,7 @@ of every other figure.
 | OTA drawn: phase margin (deg), ota configuration | 55 min | 124.9 | 126.5 | 122.4 | met, DRC 0, LVS match, 9,435 um2 |
 | DAC drawn: gain error of its halves (%FS), dac configuration | +-2 | +0.03 | +0.20 | -0.12 | met, DRC 0, LVS match, 96,426 um2 |
 | DAC drawn: sink half less source half (nA), dac configuration | +-0.01 | -0.0034 | -0.0026 | -0.0038 | met |
-| Cint drawn: swing margin at 1.62 V (mV), cint configuration | 0 min | @@CINT@@ | met, DRC 0, LVS match, 2,349 um2 |
+| Cint drawn: swing margin at 1.62 V (mV), cint configuration | 0 min | 188.9 | 202.0 | 172.6 | met, DRC 0, LVS match, 2,349 um2 |
 | Comparator drawn: trip point against VREF (mV), comparator configuration | +-20 | -0.53 | -0.53 | +0.48 | met, DRC 0, LVS match, 1,468 um2 |
 | Bias drawn: DAC reference against the bench reference (%), bias configuration | +-0.3 | -0.05 | -0.18 | +0.05 | met, DRC 0, LVS match, 35,516 um2 |
 | Planted faults: bias DAC mirror as a diode, bias DAC mirror source on a wrong net, one DAC period too many, broken Cint strap | caught | | | | all four caught |
@@ -93,7 +93,7 @@ Other targets, with their run times on this 8-core machine:
 | `make seq`, `make flow` | the sequencer's Verilator testbench with the Icarus reset test, and its OpenROAD flow | 17 s, about 80 s |
 | `make gds`, `make dac-merged`, `make bias-merged`, `make power-netlist` | the five layouts, the merged DAC and bias netlists, the sequencer's gate netlist as kit subcircuits | seconds each |
 
-`make test` took @@TESTTIME@@ in a clean clone pinned to two cores (doc/ci_time.md, with every
+`make test` took 65 min 20 s (120 CPU-minutes) in a clean clone pinned to two cores (doc/ci_time.md, with every
 bench's CPU minutes). `make typ` simulates one frame of the fully extracted core and took 8 min 30 s
 beside other runs. CI runs `.ci/run`, which installs the Debian packages it uses (make, tcl), checks
 the tools of the image and then calls `make test`.

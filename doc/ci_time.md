@@ -6,11 +6,69 @@ CPU-minutes) still fit. Every figure below names the run that made it.
 
 ## Pinned clean-clone run
 
-@@PINNED@@
+The run of record is commit f2e8b37, in a clean clone with a copy of the shared documents beside it,
+an empty HOME and CI=true, pinned with `taskset -c 0,1` and timed with `/usr/bin/time -v`:
+
+| Figure | Value |
+|---|---|
+| Wall time of `.ci/run` | 65 min 20 s |
+| User CPU time | 7,226 s (120.4 CPU-minutes) |
+| Largest resident set | 1.67 GB |
+| Verdicts | SIGNOFF PASS on roustat, ota, cint, dac, comparator and bias; `signoff/pending` empty |
+| Groups as `signoff run` printed them | roustat spec 3,229 s, roustat faults 222 s; ota 35 s, cint 162 s, dac 195 s, comparator 113 s, bias 44 s in all |
+
+The run is nearly 15 minutes under the 80 that the drawn core may take, which leaves about 25 minutes of
+two cores for the modes' benches within 90. The 97 minutes of commit 95492fd fell to 65 through the
+power bench's shorter window and the diode fault's move to the bias configuration; the comparator
+and the bias extractions added no measurable time (profile below).
+
+Other clean-clone runs of this work, each pinned to two cores in the same way:
+
+- 884fdb0: 61 min 45 s, 6,894 s of user CPU. roustat, ota, dac, comparator and bias read SIGNOFF
+  PASS with the same figures as the run of record. cint read SIGNOFF FAIL: integrator_swing did not
+  set the osr_long parameter that the converter's netlist had taken
+  (doc/failures/integrator-swing-osr-parameter.md).
+- 6424996: stopped by us after 7 minutes, because the layout scripts' helpers were being moved into
+  one file.
+- d6bf96f: failed while drawing the DAC, because two drawing scripts set the same top-cell variable
+  (doc/failures/layout-stale-gds.md).
+- f2e8b37, first try: cut off by a shutdown of the machine, with no result. The run of record is the
+  second try of the same commit.
 
 ## CPU minutes of every bench
 
-@@BENCHES@@
+From the run of record (f2e8b37, pinned to two cores). Each run is one single-threaded ngspice or
+tool process, and `signoff run` keeps two of them going on the two cores, so a run's wall time, from
+the first file written in its folder under build/signoff to the last one changed, is its CPU time.
+The runs sum to 120.1 minutes, against 120.4 minutes of user CPU for the whole `.ci/run`. The cells'
+netlist preparation, DRC, LVS and extraction take seconds each and are in the groups' times above.
+
+| Configuration | Bench | Runs | Longest run (min) | CPU minutes |
+|---|---|---|---|---|
+| roustat | conv5 | 3 | 13.2 | 38.9 |
+| roustat | conv9 | 3 | 13.3 | 38.6 |
+| roustat | mismatch | 90 | 0.2 | 10.0 |
+| roustat | power | 1 | 8.5 | 8.5 |
+| cint | integrator_swing | 3 | 1.3 | 3.8 |
+| roustat | startup | 3 | 2.1 | 3.8 |
+| roustat | fault bias_dac_mirror_source (inl row on the faulty copy) | 1 | 3.6 | 3.6 |
+| roustat | inl | 2 | 1.5 | 2.8 |
+| comparator | comparator_block | 3 | 1.0 | 2.6 |
+| dac | dac_block | 3 | 1.0 | 2.5 |
+| roustat | flow | 1 | 2.4 | 2.4 |
+| ota | ota_pm | 3 | 0.2 | 0.5 |
+| roustat | pm | 3 | 0.1 | 0.4 |
+| roustat | zero | 3 | 0.1 | 0.3 |
+| roustat | seq | 1 | 0.3 | 0.3 |
+| roustat | noise | 3 | 0.1 | 0.3 |
+| roustat | fault seq_extra_dac_period | 1 | 0.3 | 0.3 |
+| bias | bias_block | 3 | 0.1 | 0.2 |
+| bias | fault bias_dac_mirror_diode | 1 | 0.1 | 0.1 |
+
+conv5 includes the characterisation and the model's conversions of the agreement row. conv5 and
+conv9 hold 77.5 of the 120 CPU-minutes: six conversions of about 13 minutes each on the fully
+extracted core. The earlier run of 884fdb0 gave the same order and sizes (conv5 41.6, conv9 35.4,
+mismatch 10.5, power 8.1 CPU-minutes).
 
 ## Order of the runs
 

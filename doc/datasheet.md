@@ -79,8 +79,9 @@ the start-up time, 2 ms at most, which is a fifth of one 1,024-cycle frame.
 ## Results
 
 All row figures come from the clean-clone run of `.ci/run` (`make test`, six `signoff run`s) at
-commit 6424996, pinned to two cores. The run of commit 884fdb0, whose circuits are the same,
-printed the same figure for every row of roustat, ota, dac, comparator and bias. The whole-circuit
+commit f2e8b37, pinned to two cores. The run of commit 884fdb0, whose circuits are the same,
+printed the same figures, to the digits given here, for every row of roustat, ota, dac, comparator
+and bias. The whole-circuit
 rows simulate all five extracted blocks. The inl and agreement rows take the model, which is
 characterised at each corner from the same netlists. The mismatch rows give the range of 30
 fixed-seed samples at each corner. The noise is an estimate from .noise with the DAC held in each
@@ -148,9 +149,21 @@ configurations the other blocks are simulated without wiring. Every whole-circui
 roustat configuration simulates all five extractions. The DAC's and the bias's extractions are
 merged before simulation (dummies dropped, parallel fingers joined with m and mult), and LVS
 matches the merged netlists against the schematics device for device. Figures are from the CI run
-at commit 6424996 that the results name.
+at commit f2e8b37 that the results name.
 
-@@DRAWNTABLE@@
+| Block | Layout script | Area (um2) | DRC errors | LVS | Row of its configuration | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| OTA | layout/ota.tcl | 9,435 | 0 | match | phase margin (deg), 55 min | 124.9 | 126.5 | 122.4 |
+| DAC | layout/dac.tcl | 96,426 | 0 | match, merged | gain error of its halves (%FS), +-2 | +0.03 | +0.20 | -0.12 |
+| DAC | | | | | sink half less source half (nA), +-0.01 | -0.0034 | -0.0026 | -0.0038 |
+| Cint | layout/cint.tcl | 2,349 | 0 | match | swing margin at 1.62 V (mV), 0 min | 188.9 | 202.0 | 172.6 |
+| Comparator | layout/comparator.tcl | 1,468 | 0 | match | trip point against VREF (mV), +-20 | -0.53 | -0.53 | +0.48 |
+| Bias mirror | layout/bias.tcl | 35,516 | 0 | match, merged | DAC reference against the bench reference (%), +-0.3 | -0.05 | -0.18 | +0.05 |
+
+Each configuration read SIGNOFF PASS in that run. The roustat configuration's values.csv marks its
+rows' netlist as schematic, because roustat_core itself is not drawn; the cells.spice of every
+whole-circuit run holds the OTA, Cint and the comparator as Magic extracted them and the DAC and
+the bias as merged from their extractions.
 
 - The OTA's input pair is two rows of lvt fingers in one n-well tied to the tail, with its 16 units
   in ABBA order and dummy fingers at both ends. The bias and sink banks place the foldp and foldn
@@ -288,7 +301,7 @@ that `tclsh scripts/conv_post.tcl -decisions` reads from it.
 Block figures from the block benches. The OTA, integrator and pm rows were run as
 `signoff sim signoff/roustat.toml BENCH --corner CORNER` on the schematic when the block was first
 committed. The dac_block, comparator_block and bias_block rows are from the drawn blocks' own
-configurations in the CI run at commit 6424996. The pm plateau is from the pm bench before it took
+configurations in the CI run at commit f2e8b37. The pm plateau is from the pm bench before it took
 the real bias, DAC and comparator loads, which moved it by less than 0.1 dB at tt.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
@@ -387,7 +400,7 @@ moved the gain estimate from -0.30 %FS to -1.62 %FS.
 
 The budget's shares against what the benches measured. Offset and gain are in % of full scale for a
 256-cycle code, taken at the worst corner or sample. Mismatch, zero, noise, conv9, power and the
-drawn blocks' figures are from the CI run at commit 6424996 on the fully extracted core, the others
+drawn blocks' figures are from the CI run at commit f2e8b37 on the fully extracted core, the others
 from the block benches on the schematic.
 
 | Offset source | Share (%FS) | Measured (%FS) | Run |
