@@ -38,7 +38,7 @@ build/layout/%.gds: layout/%.tcl
 
 $(GDS): | build/layout
 
-build/layout/dac.gds build/layout/bias.gds: layout/draw.tcl
+build/layout/dac.gds build/layout/bias.gds build/layout/comparator.gds: layout/draw.tcl
 
 build/layout:
 	mkdir -p $@

@@ -4,16 +4,8 @@ file mkdir build/layout/comparator_mag
 cd build/layout/comparator_mag
 
 # HELPERS
-proc g {v} {
-    return [format %.3f [expr {round($v * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
+set layout_cell comparator
+source [file join $root layout draw.tcl]
 
 proc hwire {layer y x1 x2 {width 0.32}} {
     set h [expr {$width / 2.0}]
@@ -26,17 +18,7 @@ proc vwire {layer x y1 y2 {width 0.26}} {
 }
 
 # Via1 on a vertical metal1 line: 0.085 um of enclosure above and below the cut.
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
+proc via1_column {x y} {via1 $x $y 0.26}
 
 proc via3 {x y} {
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
@@ -44,37 +26,19 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# Contacts of a generated device, read from its saved cell. S/D contacts are taller
-# than the 0.17 um gate contacts. Magic leaves out magscale when the cell needs no
-# half units.
-proc contacts {cell} {
-    set sd {}
-    set gates {}
-    set file [open $cell.mag]
-    set section ""
-    set unit 0.01
-    foreach line [split [read $file] \n] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {set unit [expr {0.01 * $a / $b}]}
-        if {[regexp {^<< (\S+) >>} $line -> section]} continue
-        if {$section ne "viali" || ![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
-        set box [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
-        if {($y2 - $y1) * $unit < 0.2} {lappend gates $box} else {lappend sd $box}
-    }
-    close $file
-    return [list [lsort -real -index 0 $sd] [lsort -real -index 0 [lsort -real -index 1 $gates]]]
-}
-
 # Make a kit device and place its origin at (x, y). Each device records its S/D
 # columns (x, bottom, top of their metal1) and its gate pads (x1 y1 x2 y2 of metal1).
-proc device {name type x y args} {
+proc named_device {name type x y args} {
     global dev
     set cell [magic::gencell_makecell sky130::$type {*}$args guard 0]
     load $cell
     save $cell
-    load comparator
+    load $::layout_cell
     box [g $x]um [g $y]um [g $x]um [g $y]um
     getcell $cell child 0 0
-    lassign [contacts $cell] sd gates
+    lassign [contact_boxes $cell] sd gates
+    set sd [lsort -real -index 0 $sd]
+    set gates [lsort -real -index 0 [lsort -real -index 1 $gates]]
     set cols {}
     foreach c $sd {
         lassign $c x1 y1 x2 y2
@@ -102,7 +66,7 @@ proc col_to {name i y {via 1}} {
     } elseif {$y < $bottom} {
         vwire metal1 $x $y [expr {$bottom + 0.1}] 0.23
     }
-    if {$via} {via1 $x $y}
+    if {$via} {via1_column $x $y}
 }
 
 proc pad_x {name f} {
@@ -117,7 +81,7 @@ proc pad_to {name f y {via 1}} {
     lassign [lindex [dict get $dev($name) pads] $f] x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
     vwire metal1 $x [expr {($y1 + $y2) / 2.0}] $y
-    if {$via} {via1 $x $y}
+    if {$via} {via1_column $x $y}
 }
 
 # Straight metal1 between the facing gate pads of a PMOS above and an NMOS below.
@@ -200,11 +164,11 @@ set pair {{D -5.5} {A -3.2} {B -1.05} {B 1.05} {A 3.2} {D 5.5}}
 set i 0
 foreach unit $pair {
     lassign $unit kind x
-    device pair$i sky130_fd_pr__pfet_01v8 $x $y_pair w 4 l 1 nf 1 topc 1 botc 1
+    named_device pair$i sky130_fd_pr__pfet_01v8 $x $y_pair w 4 l 1 nf 1 topc 1 botc 1
     incr i
 }
-device kickp sky130_fd_pr__pfet_01v8 -7.45 $y_pair w 4 l 0.75 nf 1 topc 1 botc 1
-device kickn sky130_fd_pr__pfet_01v8 7.45 $y_pair w 4 l 0.75 nf 1 topc 1 botc 1
+named_device kickp sky130_fd_pr__pfet_01v8 -7.45 $y_pair w 4 l 0.75 nf 1 topc 1 botc 1
+named_device kickn sky130_fd_pr__pfet_01v8 7.45 $y_pair w 4 l 0.75 nf 1 topc 1 botc 1
 
 set y_inp [expr {$y_pair + 1.5}]
 set y_da [expr {$y_pair + 0.75}]
@@ -251,7 +215,7 @@ foreach x [list -$jumper(d) $jumper(d)] {vwire metal1 $x $y_db [expr {$y_inp + 0
 foreach {name side} {kickp -1 kickn 1} {
     col_to $name 0 $y_kick
     col_to $name 1 $y_kick
-    via1 [expr {$side * $x_clkb}] $y_kick
+    via1_column [expr {$side * $x_clkb}] $y_kick
     hwire metal2 $y_kick [col_x $name [expr {$side < 0 ? 1 : 0}]] [expr {$side * $x_clkb}]
 }
 
@@ -266,7 +230,7 @@ foreach i {0 5} {
 }
 
 # Tail drop on the axis, between the inner columns of the B units.
-via1 0 $y_tail
+via1_column 0 $y_tail
 
 # N-TAPS
 tap n -8.9 8.9 $y_t1
@@ -279,26 +243,26 @@ rect nwell -9.6 -3.0 11.6 [expr {$y_t1 + 0.6}]
 set y_p2 [expr {$top_p - 1.0}]
 set y_p084 [expr {$top_p - 0.42}]
 set x_clock 10.7
-device tail sky130_fd_pr__pfet_01v8 0.395 $y_p2 w 2 l 0.5 nf 1 topc 0 botc 1
-device clkp sky130_fd_pr__pfet_01v8 $x_clock $y_p2 w 2 l 0.35 nf 1 topc 0 botc 1
+named_device tail sky130_fd_pr__pfet_01v8 0.395 $y_p2 w 2 l 0.5 nf 1 topc 0 botc 1
+named_device clkp sky130_fd_pr__pfet_01v8 $x_clock $y_p2 w 2 l 0.35 nf 1 topc 0 botc 1
 foreach {side s} {a -1 b 1} {
-    device lp$side sky130_fd_pr__pfet_01v8 [expr {$s * 3.5}] $y_p2 w 2 l 0.3 nf 1 topc 0 botc 1
-    device ip$side sky130_fd_pr__pfet_01v8 [expr {$s * 5.1}] $y_p2 w 2 l 0.35 nf 1 topc 0 botc 1
-    device sp1$side sky130_fd_pr__pfet_01v8 [expr {$s * 8.15}] $y_p084 w 0.84 l 0.35 nf 1 topc 0 botc 1
-    device sp2$side sky130_fd_pr__pfet_01v8 [expr {$s * 6.9}] $y_p084 w 0.84 l 0.35 nf 1 topc 0 botc 1
+    named_device lp$side sky130_fd_pr__pfet_01v8 [expr {$s * 3.5}] $y_p2 w 2 l 0.3 nf 1 topc 0 botc 1
+    named_device ip$side sky130_fd_pr__pfet_01v8 [expr {$s * 5.1}] $y_p2 w 2 l 0.35 nf 1 topc 0 botc 1
+    named_device sp1$side sky130_fd_pr__pfet_01v8 [expr {$s * 8.15}] $y_p084 w 0.84 l 0.35 nf 1 topc 0 botc 1
+    named_device sp2$side sky130_fd_pr__pfet_01v8 [expr {$s * 6.9}] $y_p084 w 0.84 l 0.35 nf 1 topc 0 botc 1
 }
 
 # NMOS LATCH ROW
 # Gate pads at the top; S/D columns fall into C4B and the supply columns to B0.
 proc y_n {w} {return [expr {$::bottom_n + $w / 2.0}]}
-device clkn sky130_fd_pr__nfet_01v8 $x_clock [y_n 0.5] w 0.5 l 0.15 nf 1 topc 1 botc 0
+named_device clkn sky130_fd_pr__nfet_01v8 $x_clock [y_n 0.5] w 0.5 l 0.15 nf 1 topc 1 botc 0
 foreach {side s} {a -1 b 1} {
-    device ro$side sky130_fd_pr__nfet_01v8 [expr {$s * 0.9}] [y_n 0.42] w 0.42 l 0.15 nf 1 topc 1 botc 0
-    device rd$side sky130_fd_pr__nfet_01v8 [expr {$s * 2.0}] [y_n 0.42] w 0.42 l 0.15 nf 1 topc 1 botc 0
-    device ln$side sky130_fd_pr__nfet_01v8 [expr {$s * 3.5}] [y_n 2] w 2 l 0.15 nf 1 topc 1 botc 0
-    device in$side sky130_fd_pr__nfet_01v8 [expr {$s * 5.1}] [y_n 0.42] w 0.42 l 0.15 nf 1 topc 1 botc 0
-    device sn1$side sky130_fd_pr__nfet_01v8 [expr {$s * 8.15}] [y_n 0.84] w 0.84 l 0.15 nf 1 topc 1 botc 0
-    device sn2$side sky130_fd_pr__nfet_01v8 [expr {$s * 6.9}] [y_n 0.84] w 0.84 l 0.15 nf 1 topc 1 botc 0
+    named_device ro$side sky130_fd_pr__nfet_01v8 [expr {$s * 0.9}] [y_n 0.42] w 0.42 l 0.15 nf 1 topc 1 botc 0
+    named_device rd$side sky130_fd_pr__nfet_01v8 [expr {$s * 2.0}] [y_n 0.42] w 0.42 l 0.15 nf 1 topc 1 botc 0
+    named_device ln$side sky130_fd_pr__nfet_01v8 [expr {$s * 3.5}] [y_n 2] w 2 l 0.15 nf 1 topc 1 botc 0
+    named_device in$side sky130_fd_pr__nfet_01v8 [expr {$s * 5.1}] [y_n 0.42] w 0.42 l 0.15 nf 1 topc 1 botc 0
+    named_device sn1$side sky130_fd_pr__nfet_01v8 [expr {$s * 8.15}] [y_n 0.84] w 0.84 l 0.15 nf 1 topc 1 botc 0
+    named_device sn2$side sky130_fd_pr__nfet_01v8 [expr {$s * 6.9}] [y_n 0.84] w 0.84 l 0.15 nf 1 topc 1 botc 0
 }
 
 # LATCH WIRING
@@ -317,7 +281,7 @@ foreach {side s other} {a -1 b b 1 a} {
     # C23: latch PMOS source on d, drain on out; inverter drain on set; SR drain on q
     col_to lp$side $outer [level $c23 d]
     hwire metal2 [level $c23 d] $xj_d [col_x lp$side $outer]
-    via1 $xj_d [level $c23 d]
+    via1_column $xj_d [level $c23 d]
     col_to lp$side $inner [level $c23 out]
     hwire metal2 [level $c23 out] $xj_out [col_x lp$side $inner]
     col_to ip$side $outer [level $c23 set]
@@ -354,24 +318,24 @@ foreach {side s other} {a -1 b b 1 a} {
                               q [level $c23 q] [level $c4b q]] {
         set x [expr {$s * $jumper($key)}]
         vwire metal1 $x $y1 $y2
-        via1 $x $y1
-        via1 $x $y2
+        via1_column $x $y1
+        via1_column $x $y2
     }
 
     # C34: shared gate lines and their vias
     set x [pad_join lp$side 0 ln$side 0]
-    via1 $x [level $c34 out_$other]
+    via1_column $x [level $c34 out_$other]
     set x [pad_join ip$side 0 in$side 0]
-    via1 $x [level $c34 out_$side]
+    via1_column $x [level $c34 out_$side]
     set x [pad_join sp1$side 0 sn1$side 0]
-    via1 $x [level $c34 set]
+    via1_column $x [level $c34 set]
     hwire metal2 [level $c34 set] $x $xj_set
-    via1 $xj_set [level $c34 set]
+    via1_column $xj_set [level $c34 set]
     set x [pad_join sp2$side 0 sn2$side 0]
     set x_q($q_other) $x
-    via1 $x [level $c34 $q_other]
-    via1 $xj_out [level $c34 out_$side]
-    via1 $xj_q [level $c34 $q_net]
+    via1_column $x [level $c34 $q_other]
+    via1_column $xj_out [level $c34 out_$side]
+    via1_column $xj_q [level $c34 $q_net]
 
     # Resets to clkb
     pad_to ro$side 0 [level $c34 clkb]
@@ -397,14 +361,14 @@ col_to clkn 0 [level $c4b q]
 hwire metal2 [level $c4b q] $x_clkb [col_x clkn 0]
 col_to clkn 1 [expr {$y_b0 + 0.1}] 0
 set x [pad_join clkp 0 clkn 0]
-via1 $x [level $c34 set]
+via1_column $x [level $c34 set]
 hwire metal2 [level $c34 set] $x $x_port
 
 # clkb lines at the sides
 vwire metal1 $x_clkb [level $c4b q] $y_kick
 vwire metal1 -$x_clkb [level $c34 clkb] $y_kick
-foreach y [list [level $c4b q] [level $c34 clkb] [level $c23 q]] {via1 $x_clkb $y}
-via1 -$x_clkb [level $c34 clkb]
+foreach y [list [level $c4b q] [level $c34 clkb] [level $c23 q]] {via1_column $x_clkb $y}
+via1_column -$x_clkb [level $c34 clkb]
 
 # P-TAP
 tap p -11.3 11.3 $y_b0 [list -$jumper(d) $jumper(d)]
@@ -431,7 +395,7 @@ rect metal3 [expr {$x_cbal - 0.6}] -16.8 [expr {$x_cbal + 0.6}] 16.8
 rect metal3 [expr {$x_cbal - 18.26}] -0.6 [expr {$x_cbal + 18.26}] 0.6
 via2 $x_cbal [expr {$y_b0 - 0.6}]
 vwire metal2 $x_cbal [expr {$y_b0 - 0.6}] $y_b0 0.32
-via1 $x_cbal $y_b0
+via1_column $x_cbal $y_b0
 foreach s {-1 1} {
     rect metal3 [expr {$s * $x_cd - 0.75}] [expr {$y_cd + 1.7}] [expr {$s * $x_cd + 0.75}] -16.7
 }
@@ -462,7 +426,7 @@ foreach s {-1 1} {
     via3 $x $y_cd
     via2 $x $y_cd
     vwire metal2 $x $y_cd [expr {$y_cd + 0.6}] 0.32
-    via1 $x [expr {$y_cd + 0.6}]
+    via1_column $x [expr {$y_cd + 0.6}]
     vwire metal1 $x [expr {$y_cd + 0.6}] [level $c4b d]
 }
 

@@ -1,5 +1,5 @@
-# Drawing helpers of the DAC and the bias mirror. The script that sources this file
-# names its top cell in the global variable layout_cell.
+# Drawing helpers of the DAC, the bias mirror and the comparator. The script that
+# sources this file names its top cell in the global variable layout_cell.
 
 proc g {v} {
     return [format %.3f [expr {round($v * 200.0) / 200.0}]]
@@ -24,9 +24,11 @@ proc wire {layer x1 y1 x2 y2 {width 0.3}} {
     }
 }
 
-# The pads give 0.085 um of enclosure on every side of each cut.
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+# The pads give 0.085 um of enclosure on every side of each cut. A narrower metal1
+# pad (0.26 um, on a vertical metal1 line) keeps the enclosure above and below only.
+proc via1 {x y {m1_width 0.32}} {
+    set h [expr {$m1_width / 2.0}]
+    rect metal1 [expr {$x - $h}] [expr {$y - 0.16}] [expr {$x + $h}] [expr {$y + 0.16}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
@@ -37,10 +39,10 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# Contacts of a generated device, read from its saved cell: S/D contacts are
-# taller than the 0.17 um gate contacts.  Magic leaves out magscale when the
-# cell needs no half units.
-proc contacts {cell} {
+# Contacts of a generated device, read from its saved cell, as boxes {x1 y1 x2 y2} in um:
+# S/D contacts are taller than the 0.17 um gate contacts. Magic leaves out magscale
+# when the cell needs no half units.
+proc contact_boxes {cell} {
     set sd {}
     set gates {}
     set file [open $cell.mag]
@@ -50,15 +52,24 @@ proc contacts {cell} {
         if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {set unit [expr {0.01 * $a / $b}]}
         if {[regexp {^<< (\S+) >>} $line -> section]} continue
         if {$section ne "viali" || ![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
-        set x [expr {($x1 + $x2) * $unit / 2.0}]
-        set y [expr {($y1 + $y2) * $unit / 2.0}]
-        if {($y2 - $y1) * $unit < 0.2} {
-            lappend gates [list $x $y [expr {$x1 * $unit}] [expr {$x2 * $unit}]]
-        } else {
-            lappend sd [list $x $y]
-        }
+        set box [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
+        if {($y2 - $y1) * $unit < 0.2} {lappend gates $box} else {lappend sd $box}
     }
     close $file
+    return [list $sd $gates]
+}
+
+# The same contacts as centres: S/D {x y}, gates {x y x1 x2}.
+proc contacts {cell} {
+    lassign [contact_boxes $cell] boxes gate_boxes
+    set sd [lmap b $boxes {
+        lassign $b x1 y1 x2 y2
+        list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+    }]
+    set gates [lmap b $gate_boxes {
+        lassign $b x1 y1 x2 y2
+        list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $x1 $x2
+    }]
     return [list $sd $gates]
 }
 
