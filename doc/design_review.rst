@@ -310,7 +310,8 @@ the plan, the locked limits and the landed design found W1 to W5.
        and the modes.
      - major
      - The drawn core brings the pinned run under 80 minutes, so that the modes fit within 90.
-     - The clean-clone run of commit f2e8b37 pinned to two cores took 65 min 20 s (doc/ci_time.md).
+     - Clean-clone runs pinned to two cores took 65 min 20 s at commit f2e8b37 and 71 min 54 s at
+       6a37482 (doc/ci_time.md).
    * - W5
      - The power-down current left out the clock and the sequencer, which keep running in
        power-down.

@@ -93,7 +93,8 @@ Other targets, with their run times on this 8-core machine:
 | `make seq`, `make flow` | the sequencer's Verilator testbench with the Icarus reset test, and its OpenROAD flow | 17 s, about 80 s |
 | `make gds`, `make dac-merged`, `make bias-merged`, `make power-netlist` | the five layouts, the merged DAC and bias netlists, the sequencer's gate netlist as kit subcircuits | seconds each |
 
-`make test` took 65 min 20 s (120 CPU-minutes) in a clean clone pinned to two cores (doc/ci_time.md, with every
+`make test` took 65 min 20 s (120 CPU-minutes) at commit f2e8b37 and 71 min 54 s (133
+CPU-minutes) at 6a37482, with the same work, in a clean clone pinned to two cores (doc/ci_time.md, with every
 bench's CPU minutes). `make typ` simulates one frame of the fully extracted core and took 8 min 30 s
 beside other runs. CI runs `.ci/run`, which installs the Debian packages it uses (make, tcl), checks
 the tools of the image and then calls `make test`.

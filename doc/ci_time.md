@@ -6,7 +6,7 @@ CPU-minutes) still fit. Every figure below names the run that made it.
 
 ## Pinned clean-clone run
 
-The run of record is commit f2e8b37, in a clean clone with a copy of the shared documents beside it,
+The run of record for the figures is commit f2e8b37, in a clean clone with a copy of the shared documents beside it,
 an empty HOME and CI=true, pinned with `taskset -c 0,1` and timed with `/usr/bin/time -v`:
 
 | Figure | Value |
@@ -17,10 +17,17 @@ an empty HOME and CI=true, pinned with `taskset -c 0,1` and timed with `/usr/bin
 | Verdicts | SIGNOFF PASS on roustat, ota, cint, dac, comparator and bias; `signoff/pending` empty |
 | Groups as `signoff run` printed them | roustat spec 3,229 s, roustat faults 222 s; ota 35 s, cint 162 s, dac 195 s, comparator 113 s, bias 44 s in all |
 
-The run is nearly 15 minutes under the 80 that the drawn core may take, which leaves about 25 minutes of
-two cores for the modes' benches within 90. The 97 minutes of commit 95492fd fell to 65 through the
-power bench's shorter window and the diode fault's move to the bias configuration; the comparator
-and the bias extractions added no measurable time (profile below).
+The run is nearly 15 minutes under the 80 that the drawn core may take. The 97 minutes of commit
+95492fd fell to 65 through the power bench's shorter window and the diode fault's move to the bias
+configuration; the comparator and the bias extractions added no measurable time (profile below).
+
+The last clean-clone run, of commit 6a37482 (the comparator's layout script on the shared drawing
+helpers, with the same GDS of the comparator, the DAC and the bias by XOR), was made in the same way
+and printed the same figure for every row of the six configurations, with SIGNOFF PASS on each. It
+took 71 min 54 s and 7,984 s of user CPU, 10 % more CPU than the same work at f2e8b37 on this
+machine; conv5 took 45.6 CPU-minutes against 38.9 and conv9 41.9 against 38.6. We take that spread
+as the machine's. The slower run is 8 minutes under 80, and leaves 18 minutes of two cores for the
+modes' benches within 90. The tables below are from the run of f2e8b37.
 
 Other clean-clone runs of this work, each pinned to two cores in the same way:
 
