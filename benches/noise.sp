@@ -15,7 +15,7 @@ rct dl ref0 100Meg
 itest ref0 dl dc 0 ac 1
 
 * CORE, RESET OPEN, COMPARATOR IDLE
-xcore vdd 0 vref we vref iref phi1 rst src snk comp vout roustat_core
+xcore vdd 0 vref we vref iref phi1 rst src snk comp vout 0 roustat_core
 vphi1 phi1 0 0
 vrst rst 0 0
 vsrc src 0 {vdd}

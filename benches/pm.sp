@@ -25,7 +25,7 @@ rleak dl cell 100meg
 * LOOP WITH ITS REAL LOADS
 * The DAC is parked on DUMP and the comparator idles with its clock low, so WE and
 * VOUT carry the capacitance that they carry during a conversion.
-xbias vdd vss iref ib_ota ib_dac bias
+xbias vdd vss iref ib_ota ib_dac vss bias
 xota vdd vss vref inn vout ib_ota ota
 xcint we vout vref rst_drv rstb_drv vdd vss cint
 xdac vdd vss ib_dac we vref src_drv snk_drv dac

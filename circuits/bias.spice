@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref ib_ota ib_dac
+.subckt bias vdd vss iref ib_ota ib_dac pd
 
 * REFERENCE DIODE
 * 50 nA units, 400 um long because ib_dac sets the DAC gain

@@ -2,10 +2,10 @@
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.subckt roustat_core vdd vss vref we dump iref phi1 rst src snk comp vout
+.subckt roustat_core vdd vss vref we dump iref phi1 rst src snk comp vout pd
 
 * BIAS
-xbias vdd vss iref ib_ota ib_dac bias
+xbias vdd vss iref ib_ota ib_dac pd_drv bias
 
 * INTEGRATOR
 xota vdd vss vref we vout ib_ota ota
@@ -27,6 +27,10 @@ xbuf_src src vss vss vdd vdd src_drv sky130_fd_sc_hd__buf_2
 xbuf_snk snk vss vss vdd vdd snk_drv sky130_fd_sc_hd__buf_2
 xbuf_comp q vss vss vdd vdd comp sky130_fd_sc_hd__buf_2
 
+* pd goes straight to the bias block, not through the sequencer's synchronised
+* release, so that the OTA wakes with the clock stopped.
+xbuf_pd pd vss vss vdd vdd pd_drv sky130_fd_sc_hd__buf_2
+
 * WIRE ESTIMATES
 cw_vout vout vss 10f
 cw_we we vss 10f
@@ -38,5 +42,6 @@ cw_rst rst_drv vss 5f
 cw_rstb rstb_drv vss 5f
 cw_src src_drv vss 5f
 cw_snk snk_drv vss 5f
+cw_pd pd_drv vss 5f
 
 .ends roustat_core

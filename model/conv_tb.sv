@@ -16,7 +16,9 @@ module conv_tb #(
   // The clock rises at 0, like the conversion decks' clock source
   logic clk = 1'b1;
   logic rst_n = 1'b0;
-  logic osr = 1'b0;
+  logic [1:0] osr = 2'b00;
+  logic run = 1'b0;
+  logic pd = 1'b0;
   real  currents[$];
   int   used = LANES;
   int   finished = 0;
@@ -28,7 +30,7 @@ module conv_tb #(
     int handle;
     real value;
     if (!$value$plusargs("currents=%s", path)) $fatal(1, "conv_tb: no +currents=FILE");
-    osr = $test$plusargs("long");
+    osr = {1'b0, $test$plusargs("long") != 0};
     if ($value$plusargs("lanes=%d", used) && (used < 1 || used > LANES)) begin
       $fatal(1, "conv_tb: +lanes=%0d outside 1 to %0d", used, LANES);
     end
@@ -52,7 +54,7 @@ module conv_tb #(
     real  residue = 0.0;                 // VOUT at the frame's last rising edge
 
     roustat_model #(.C_DL(C_DL), .R_CT(R_CT)) model (
-        .clk, .rst_n, .osr, .iin,
+        .clk, .rst_n, .osr, .run, .pd, .iin,
         .phi1, .rst, .src, .snk, .comp, .code, .valid, .bitstream, .vout, .we
     );
 

@@ -9,7 +9,9 @@ module roustat_model #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       osr,
+    input  logic [1:0] osr,
+    input  logic       run,
+    input  logic       pd,
     /* verilator lint_off SYNCASYNCNET */
     input  real        iin,        // test current into WE (A), read at every edge and change
     /* verilator lint_on SYNCASYNCNET */
@@ -30,7 +32,7 @@ module roustat_model #(
   localparam real VREF = 0.6;
 
   roustat_seq seq (
-      .clk, .rst_n, .osr, .comp,
+      .clk, .rst_n, .osr, .run, .pd, .comp,
       .phi1, .rst, .src, .snk, .code, .valid, .bitstream
   );
 
@@ -47,6 +49,7 @@ module roustat_model #(
   bit      source_on;
   bit      sink_on;
   bit      clamped;      // VOUT held at a limit of the OTA's range
+  bit      ota_off;      // power-down as last applied
   realtime t_last;
 
   function automatic real vout_rel();
@@ -67,6 +70,18 @@ module roustat_model #(
   task automatic step(input real dt);
     real out, w0, i_leak, i0, g, k, c, a, b, v_inf, decay, v_end, dl_area, q_max, q_min;
     out = vout_rel();
+
+    if (ota_off) begin
+      // In power-down the OTA's output is off and WE is left to the cell, so the
+      // double layer relaxes towards I R_CT with no current through R_CELL.
+      q_int = 0.0;
+      b = 1.0 / R_CT;
+      v_inf = i_in / b;
+      v_dl = v_inf + (v_dl - v_inf) * $exp(-dt * b / C_DL);
+      v_we = v_dl;
+      clamped = 1'b0;
+      return;
+    end
 
     if (reset_on) begin
       // The closed T-switch makes the OTA a follower, which holds WE and VOUT
@@ -168,6 +183,16 @@ module roustat_model #(
   // A testbench may change the current between clock edges.
   always @(iin) advance();
 
+  // The OTA restarts at once when pd falls and then acts as the follower of the
+  // closed reset, with no limit on its output current. The wake-up time of the
+  // transistors is therefore longer than the model's, and the sequencer's hold
+  // is sized on the transistors.
+  always @(pd) begin
+    advance();
+    ota_off = pd;
+    publish();
+  end
+
   // Every bench starts with RST_N low, WE at VREF and no charge anywhere
   initial begin
     v_dl = 0.0;
@@ -178,6 +203,7 @@ module roustat_model #(
     source_on = 1'b0;
     sink_on = 1'b0;
     clamped = 1'b0;
+    ota_off = 1'b0;
     t_last = 0.0;
     comp = 1'b0;
     vout = VREF;

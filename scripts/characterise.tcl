@@ -120,7 +120,7 @@ vref vref 0 0.6
 iref vdd iref 100n
 rshunt vdd iref 100g
 vota ib_ota 0 {vdd-0.7}
-xbias vdd 0 iref ib_ota ib_dac bias
+xbias vdd 0 iref ib_ota ib_dac 0 bias
 
 * DAC WITH WE AND DUMP AMMETERS
 vwe we vref 0
@@ -188,7 +188,7 @@ vref vref 0 dc 0.6 ac 1
 iref vdd iref 100n
 rshunt vdd iref 100g
 vdac ib_dac 0 {vdd-1.25}
-xbias vdd 0 iref ib_ota ib_dac bias
+xbias vdd 0 iref ib_ota ib_dac 0 bias
 
 * DC-ONLY FEEDBACK
 * The inductor closes the loop at DC alone and the 1 F capacitor grounds inn for AC,
@@ -203,7 +203,7 @@ cload out 0 2.1p
 iref_gm vdd iref_gm 100n
 rshunt_gm vdd iref_gm 100g
 vdac_gm ib_dac_gm 0 {vdd-1.25}
-xbias_gm vdd 0 iref_gm ib_ota_gm ib_dac_gm bias
+xbias_gm vdd 0 iref_gm ib_ota_gm ib_dac_gm 0 bias
 xota_gm vdd 0 vref inn_gm out_gm ib_ota_gm ota
 lfb_gm out_gm inn_gm 1e12
 cshort_gm inn_gm 0 1
@@ -214,7 +214,7 @@ cload_gm out_gm 0 1u
 iref_ol vdd iref_ol 100n
 rshunt_ol vdd iref_ol 100g
 vdac_ol ib_dac_ol 0 {vdd-1.25}
-xbias_ol vdd 0 iref_ol ib_ota_ol ib_dac_ol bias
+xbias_ol vdd 0 iref_ol ib_ota_ol ib_dac_ol 0 bias
 vinn inn_ol 0 0.6
 xota_ol vdd 0 vref inn_ol out_ol ib_ota_ol ota
 
@@ -261,7 +261,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 100n
 rshunt vdd iref 100g
 vdac ib_dac 0 {vdd-1.25}
-xbias vdd 0 iref ib_ota ib_dac bias
+xbias vdd 0 iref ib_ota ib_dac 0 bias
 
 * INTEGRATING CAPACITANCE
 * Reset open, WE held at VREF, 1 V AC on VOUT

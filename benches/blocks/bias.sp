@@ -13,7 +13,7 @@ vota ib_ota 0 {vdd-0.7}
 vdac ib_dac 0 {vdd-1.25}
 hdac noise_dac 0 vdac 1
 
-xdut vdd 0 iref ib_ota ib_dac bias
+xdut vdd 0 iref ib_ota ib_dac 0 bias
 
 * KLU breaks .noise in this ngspice
 .options sparse

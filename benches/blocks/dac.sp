@@ -20,7 +20,7 @@ hwe noise_we 0 vwe 1
 iref vdd iref 100n ac 1
 rshunt vdd iref {rshunt}
 vota ib_ota 0 {vdd-0.7}
-xbias vdd 0 iref ib_ota ib_dac bias
+xbias vdd 0 iref ib_ota ib_dac 0 bias
 
 xdac vdda 0 ib_dac we dump src snk dac
 

@@ -17,7 +17,7 @@ rct dl ref0 100Meg
 itest ref0 dl pwl(0 {iin1} {tswap} {iin1} {tswap + 1u} {iin2})
 
 * CORE
-xcore vdd 0 vref we vref iref phi1 rst src snk comp vout roustat_core
+xcore vdd 0 vref we vref iref phi1 rst src snk comp vout 0 roustat_core
 
 * CLOCK AND CONTROL
 * RST_N is low at the operating point, so WE sits at VREF with no charge on the
@@ -25,7 +25,9 @@ xcore vdd 0 vref we vref iref phi1 rst src snk comp vout roustat_core
 * again from tabort to tresume.
 vclk clk 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
 vrstn rstn 0 pwl(0 0 22u 0 22.005u {vdd} {tabort} {vdd} {tabort + 5n} 0 {tresume} 0 {tresume + 5n} {vdd})
-vosr osr 0 {osr_long * vdd}
+vosr osr0 0 {osr_long * vdd}
+* osr[1], run and pd stay low: 256 or 1,024 cycles, counted frames, no power-down
+vmodes modes_low 0 0
 
 * SEQUENCER
 .model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/roustat_seq.vvp"]
@@ -33,8 +35,8 @@ vosr osr 0 {osr_long * vdd}
 * falling edges for the sequencer.
 .model to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd}
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
-a_in [clk rstn osr comp] [d_clk d_rstn d_osr d_comp] to_logic
-a_seq [d_clk d_rstn d_osr d_comp] [d_phi1 d_rst d_src d_snk d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_bit] seq_model
+a_in [clk rstn modes_low osr0 modes_low modes_low comp] [d_clk d_rstn d_osr1 d_osr0 d_run d_pd d_comp] to_logic
+a_seq [d_clk d_rstn d_osr1 d_osr0 d_run d_pd d_comp] [d_phi1 d_rst d_src d_snk d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_bit] seq_model
 a_out [d_phi1 d_rst d_src d_snk] [phi1 rst_sequencer src snk] to_analog
 
 * OPERATING POINT WITH THE RESET CLOSED

@@ -15,7 +15,7 @@ cdl dl ref0 100p
 rct dl ref0 100Meg
 
 * BLOCKS
-xbias vdd 0 iref ib_ota ib_dac bias
+xbias vdd 0 iref ib_ota ib_dac 0 bias
 xota vdd 0 vref we vout ib_ota ota
 xcint we vout vref rst_drv rstb_drv vdd 0 cint
 xdac vdd 0 ib_dac dac_we dac_dump src_drv snk_drv dac
