@@ -179,34 +179,63 @@ build/power/roustat_seq.spice: $(SEQ_NETLIST) scripts/gates_to_spice.tcl
 	mv $@.tmp $@
 
 # REAL-NUMBER MODEL
-# make model characterises the blocks at tt through signoff and prints the model's
-# 1,024-cycle codes at a few currents. make sweep does the same at three corners over
-# +-10.5 nA in eighth-LSB steps and writes doc/sweep.md and doc/plots/inl.png.
+# make model characterises the blocks at tt through signoff and prints the model's codes
+# at a few currents for each length, and the ones of 200 free-running decisions. make sweep
+# characterises at three corners and converts 1,024-cycle codes over +-10.5 nA in
+# eighth-LSB steps, adds the 64- and 256-cycle codes and the free-running density at tt,
+# and writes doc/sweep.md, doc/plots/inl.png, sweep.png and density.png. The density plot
+# carries the point of the modes bench from MODES_RUN, simulated there when it is missing.
+# SIM_FLAGS goes to every signoff sim of both targets (--schematic for the schematics).
 MODEL_CURRENTS := -10.5 -9 -5 0 5 9 10.5
 SWEEP_CORNERS  := tt ss_cold ff_hot
 MODEL_VENV     := build/venv
+FREE_DECISIONS := 200
+SIM_FLAGS      ?=
+MODES_RUN      ?= build/modes/run
+MODES_POST     := $(MODES_RUN)/spec/modes/tt/post.log
+SIM_NETLIST     = $(if $(findstring --schematic,$(SIM_FLAGS)),schematic,extracted)
+MODEL_PARAMS   := build/model/sim/spec/model_params/tt/roustat_params.svh
 
 model: gds $(MERGED)
-	$(SIGNOFF) sim $(CONFIG) model_params --corner tt --out build/model/sim
-	cat build/model/sim/spec/model_params/tt/roustat_params.svh
-	tclsh scripts/model.tcl table build/model/sim/spec/model_params/tt/roustat_params.svh \
-		build/model/codes_tt.txt -cycles 1024 -currents $(MODEL_CURRENTS)
+	$(SIGNOFF) sim $(CONFIG) model_params --corner tt $(SIM_FLAGS) --out build/model/sim
+	cat $(MODEL_PARAMS)
+	@for cycles in 1024 256 64; do \
+		echo "== $$cycles cycles"; \
+		tclsh scripts/model.tcl table $(MODEL_PARAMS) build/model/codes_tt_$$cycles.txt \
+			-cycles $$cycles -currents $(MODEL_CURRENTS) || exit 1; \
+	done
+	@echo "== $(FREE_DECISIONS) free-running decisions"
+	tclsh scripts/model.tcl table $(MODEL_PARAMS) build/model/density_tt.txt \
+		-free $(FREE_DECISIONS) -currents $(MODEL_CURRENTS)
 
-sweep: gds $(MERGED) $(MODEL_VENV)/bin/python
+sweep: gds $(MERGED) $(MODEL_VENV)/bin/python $(MODES_POST)
 	@mkdir -p build/sweep
 	@(git rev-parse --short HEAD; git status --porcelain --untracked-files=no | head -1) > build/sweep/commit.txt
 	@for corner in $(SWEEP_CORNERS); do \
 		params=build/sweep/sim_$$corner/spec/model_params/$$corner; \
-		$(SIGNOFF) sim $(CONFIG) model_params --corner $$corner --out build/sweep/sim_$$corner || exit 1; \
+		$(SIGNOFF) sim $(CONFIG) model_params --corner $$corner $(SIM_FLAGS) --out build/sweep/sim_$$corner || exit 1; \
 		tclsh scripts/model.tcl table $$params/roustat_params.svh build/sweep/codes_$$corner.txt \
 			-cycles 1024 -sweep -10.5 10.5 8 > /dev/null || exit 1; \
 		tclsh scripts/model.tcl table $$params/roustat_params_no_charge.svh \
 			build/sweep/codes_$${corner}_no_charge.txt -cycles 1024 -sweep -9 9 8 > /dev/null || exit 1; \
 	done
-	tclsh scripts/sweep_summary.tcl build/sweep $(SWEEP_CORNERS) > build/sweep/sweep.md
+	@params=build/sweep/sim_tt/spec/model_params/tt/roustat_params.svh; \
+	for cycles in 64 256; do \
+		tclsh scripts/model.tcl table $$params build/sweep/codes_tt_$$cycles.txt \
+			-cycles $$cycles -currents $(MODEL_CURRENTS) > /dev/null || exit 1; \
+	done; \
+	tclsh scripts/model.tcl table $$params build/sweep/density_tt.txt \
+		-free $(FREE_DECISIONS) -step -10.5 10.5 0.05 > /dev/null
+	tclsh scripts/sweep_summary.tcl build/sweep -netlist $(SIM_NETLIST) -modes $(MODES_POST) $(SWEEP_CORNERS) > build/sweep/sweep.md
 	mv build/sweep/sweep.md doc/sweep.md
 	$(MODEL_VENV)/bin/python scripts/plot_inl.py build/sweep doc/plots/inl.png $(SWEEP_CORNERS)
 	$(MODEL_VENV)/bin/python scripts/plot_sweep.py build/sweep doc/plots/sweep.png $(SWEEP_CORNERS)
+	$(MODEL_VENV)/bin/python scripts/plot_density.py build/sweep/density_tt.txt $(MODES_POST) $(SIM_NETLIST) doc/plots/density.png
+
+# The modes bench at tt, one transistor run of about 5 minutes
+$(MODES_POST): benches/modes.sp scripts/modes_post.tcl scripts/convcode.tcl $(SEQ_VVP) $(wildcard circuits/*.spice)
+	$(SIGNOFF) sim $(CONFIG) modes --corner tt $(SIM_FLAGS) --out $(MODES_RUN)
+	@test -s $@
 
 # matplotlib from PyPI, for the plot alone
 $(MODEL_VENV)/bin/python:

@@ -1,5 +1,5 @@
 Roustat supply power with the sequencer's gate netlist on transistors
-.param iin1=5n tstop=146u
+.param iin1=5n tpd=130u tstop=156u
 .include $ROOT/circuits/roustat_core.spice
 .include $ROOT/build/power/roustat_seq.spice
 
@@ -20,22 +20,55 @@ rct dl ref0 100Meg
 itest ref0 dl {iin1}
 
 * CORE
-xcore vdd 0 vref we vref iref phi1 rst src snk comp vout roustat_core
+xcore vdd 0 vref we vref iref phi1 rst src snk comp vout pd roustat_core
 
 * SEQUENCER ON KIT CELLS
 * The gate netlist has no clock tree, so the clock enters through one kit clock
 * buffer on the sequencer's supply, which then carries the charge of every
 * flip-flop's clock pin.
 vclk clk_in 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
-vrstn rstn 0 pwl(0 0 22u 0 22.005u {vdd})
+vrstn rstn 0 pwl(0 0 2u 0 2.005u {vdd})
 xclkbuf clk_in 0 0 vdd_seq vdd_seq clk sky130_fd_sc_hd__clkbuf_4
-xseq vdd_seq 0 clk rstn 0 comp phi1 rst src snk c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 valid bit roustat_seq
+* osr[1:0] = 00 (256 cycles), run low. pd is the IP's pin, on the sequencer and the core.
+vpd pd 0 pwl(0 0 {tpd} 0 {tpd + 5n} {vdd})
+xseq vdd_seq 0 clk rstn 0 0 0 pd comp phi1 rst src snk c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 valid bit roustat_seq
+
+* WAKE-UP HOLD
+* The hold has no reset of its own, and the operating point leaves its 18 flip-flops
+* (WAKE_PERIODS + 2) set, so the first frame would open only after 18 falling edges.
+* The rule of use holds RST_N low for 18 falling edges with the clock running, which
+* empties the hold. These initial conditions start the hold empty instead, at a sixth of
+* the cost of simulating those 180 us: in each kit dfstp_1 the slave latch node
+* a_1032_413# carries Q and a_1182_261# its inverse, and the master node a_476_47# the
+* inverse of the slave's input, with a_652_21# its inverse. The post script fails the run
+* unless the reset then opens at the falling edge at 25 us.
+.ic v(xseq.xasleep_0$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_0$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_0$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_0$_dff_np1_.a_652_21#)=0
+.ic v(xseq.xasleep_1$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_1$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_1$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_1$_dff_np1_.a_652_21#)=0
+.ic v(xseq.xasleep_2$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_2$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_2$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_2$_dff_np1_.a_652_21#)=0
+.ic v(xseq.xasleep_3$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_3$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_3$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_3$_dff_np1_.a_652_21#)=0
+.ic v(xseq.xasleep_4$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_4$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_4$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_4$_dff_np1_.a_652_21#)=0
+.ic v(xseq.xasleep_5$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_5$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_5$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_5$_dff_np1_.a_652_21#)=0
+.ic v(xseq.xasleep_6$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_6$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_6$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_6$_dff_np1_.a_652_21#)=0
+.ic v(xseq.xasleep_7$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_7$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_7$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_7$_dff_np1_.a_652_21#)=0
+.ic v(xseq.xasleep_8$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_8$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_8$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_8$_dff_np1_.a_652_21#)=0
+.ic v(xseq.xasleep_9$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_9$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_9$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_9$_dff_np1_.a_652_21#)=0
+.ic v(xseq.xasleep_10$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_10$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_10$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_10$_dff_np1_.a_652_21#)=0
+.ic v(xseq.xasleep_11$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_11$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_11$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_11$_dff_np1_.a_652_21#)=0
+.ic v(xseq.xasleep_12$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_12$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_12$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_12$_dff_np1_.a_652_21#)=0
+.ic v(xseq.xasleep_13$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_13$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_13$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_13$_dff_np1_.a_652_21#)=0
+.ic v(xseq.xasleep_14$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_14$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_14$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_14$_dff_np1_.a_652_21#)=0
+.ic v(xseq.xasleep_15$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_15$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_15$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_15$_dff_np1_.a_652_21#)=0
+.ic v(xseq.xasleep_16$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_16$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_16$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_16$_dff_np1_.a_652_21#)=0
+.ic v(xseq.xasleep_17$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_17$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_17$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_17$_dff_np1_.a_652_21#)=0
 
 * RUN
-* The window opens at the falling edge that starts the reset period (35 us, the
-* second falling edge after RST_N rises) and closes after the 10th DAC period. The
-* sequencer draws under 1 % of the total, so ten periods give its share closely enough,
-* at a quarter of the cost of forty.
+* RST_N rises at 2 us. The window opens at the falling edge that starts the reset
+* period (15 us, the second falling edge after RST_N rises) and closes after the 10th
+* DAC period, at 125 us. The sequencer draws under 1 % of the total, so ten periods give
+* its share closely enough, at a quarter of the cost of forty.
+* pd rises at 130 us, in the 11th DAC period, with the clock still running. The
+* power-down window runs from 135 us, once the OTA's bias has fallen, to 155 us, two
+* clock periods.
 * First-order Gear. With second-order Gear or trapezoidal integration at reltol 1e-3 the
 * kit flip-flops change state on the wrong clock edge (see the failure note on the
 * power bench).
@@ -45,21 +78,36 @@ xseq vdd_seq 0 clk rstn 0 comp phi1 rst src snk c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 va
 .control
 set num_threads=1
 option reltol=1e-3
-save v(clk) v(rst) v(snk) i(vsupply) i(vsupply_seq)
+save v(clk) v(rst) v(snk) v(src) i(vsupply) i(vsupply_seq)
 tran 0.2u $&tstop
-meas tran core_a avg i(vsupply) from=35u to=145u
-meas tran seq_a avg i(vsupply_seq) from=35u to=145u
+meas tran core_a avg i(vsupply) from=15u to=125u
+meas tran seq_a avg i(vsupply_seq) from=15u to=125u
 meas tran reset_open when v(rst)=0.9 fall=1
+meas tran pd_core_a avg i(vsupply) from=135u to=155u
+meas tran pd_seq_a avg i(vsupply_seq) from=135u to=155u
+meas tran pd_rst_min min v(rst) from=135u to=155u
+meas tran pd_src_max max v(src) from=135u to=155u
+meas tran pd_snk_max max v(snk) from=135u to=155u
 let core_power_uw = -core_a * 1e6 * $&supply_level
 let seq_power_uw = -seq_a * 1e6 * $&supply_level
 let power_uw = core_power_uw + seq_power_uw
-meas tran sink_share avg v(snk) from=45u to=145u
+meas tran sink_share avg v(snk) from=25u to=125u
 let reset_open_us = reset_open * 1e6
 let sink_share = sink_share / $&supply_level
+let pd_core_power_uw = -pd_core_a * 1e6 * $&supply_level
+let pd_seq_power_uw = -pd_seq_a * 1e6 * $&supply_level
+let pd_power_uw = pd_core_power_uw + pd_seq_power_uw
+let pd_rst_min = pd_rst_min / $&supply_level
+let pd_drive_max = (pd_src_max + pd_snk_max + abs(pd_src_max - pd_snk_max)) / 2 / $&supply_level
 echo "reset_open_us = $&reset_open_us"
 echo "sink_share = $&sink_share"
 echo "core_power_uw = $&core_power_uw"
 echo "seq_power_uw = $&seq_power_uw"
 echo "power_uw = $&power_uw"
+echo "pd_rst_min = $&pd_rst_min"
+echo "pd_drive_max = $&pd_drive_max"
+echo "pd_core_power_uw = $&pd_core_power_uw"
+echo "pd_seq_power_uw = $&pd_seq_power_uw"
+echo "pd_power_uw = $&pd_power_uw"
 .endc
 .end

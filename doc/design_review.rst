@@ -212,8 +212,11 @@ whole drawn core and its modes found T1 to T5 before any of it was built.
      - major
      - Release RST_N once with osr high, check CODE and VALID at every falling edge, and check
        that the reset opens at the third falling edge after RST_N rises.
-     - Not built yet. It comes with the modes, whose sequencer bench adds these checks and tries
-       each of the three bugs as a patch on a copy.
+     - The sequencer bench (benches/seq/seq_tb.sv and reset_tb.sv, the sequencer_bench row)
+       releases RST_N with osr 01 and expects 1,024 periods, checks CODE and VALID at every
+       falling edge, and checks the reset period after each release. The three bugs are the
+       planted faults seq_osr_not_loaded, seq_code_cleared_at_open and
+       seq_release_second_edge, each caught by the sequencer_bench row (doc/sequencer.md).
    * - V5
      - At +-5 nA and 256 cycles the ideal codes are integers, so the agreement row cannot tell the
        characterised model from the ideal one.
@@ -229,8 +232,10 @@ whole drawn core and its modes found T1 to T5 before any of it was built.
        1.75 V), so the model held full gain far past the folded cascode's range.
      - minor
      - Measure the range where the OTA's gain has fallen by a stated amount.
-     - Not built yet. It comes with the modes, with the characterisation's tests and the
-       sweep's saturation points.
+     - scripts/characterise.tcl reads the range where the OTA's gain at 1 Hz falls 6 dB below
+       its value at VREF, with tests/characterise.test. The model's overload figures were run
+       again after the change (doc/model.md) and the sweep's saturation points are in
+       doc/sweep.md.
    * - V7
      - The merge dropped any fully shorted device on any net, so a shorted device on WE would have
        vanished before LVS.
@@ -242,7 +247,9 @@ whole drawn core and its modes found T1 to T5 before any of it was built.
        halves reached 10 nA within 0.1 % only 126 ms after pd fell.
      - blocker
      - Power-down cuts only ib_ota. The bias diode and the DAC's reference chain stay on.
-     - Not built yet. It comes with the modes (wake bench and modes bench).
+     - The wake_time and pd_current rows (wake bench, every corner) and the first_frame_after_pd
+       row (modes bench, tt), whose frame starts 180 us after pd falls.
+       doc/failures/bias-pd-switch-charge.md keeps the switch's two earlier cuts.
    * - T2
      - The slower clean run used 199 CPU-minutes, 100 minutes on 2 cores with perfect packing,
        before the new benches and the extracted comparator and bias.
@@ -255,12 +262,13 @@ whole drawn core and its modes found T1 to T5 before any of it was built.
      - With 64 cycles and a full-scale input the count reaches 64, whose six bits read 0.
      - major
      - Each length clamps its code at 2^b - 1.
-     - Not built yet. It comes with the modes (sequencer bench, tripped-comparator lane).
+     - The sequencer_bench row: its tripped-comparator lane reaches the clamp at 64, 256 and
+       1,024 cycles and with osr 11, and requires it at 63, 255 and 1023.
    * - T4
      - With 00 for 64 cycles a stuck-high osr[0] gives 256 cycles, not 1024.
      - minor
      - 00 for 256, 01 for 1024, 10 for 64, 11 for 1024.
-     - Not built yet. It comes with the modes (sequencer bench).
+     - The sequencer_bench row (frames of every length, osr 11 included, in both lanes).
    * - T5
      - A bias row at the whole DAC gain share lets the chain from the reference to the halves
        reach twice its share.
@@ -304,7 +312,8 @@ the plan, the locked limits and the landed design found W1 to W5.
      - The wake-up time was to be measured at 0 nA, where WE never moves.
      - major
      - A wake bench of its own from an operating point with pd high at +10 nA and -10 nA.
-     - Not built yet. It comes with the modes.
+     - benches/wake.sp and its rows wake_time and pd_current at every corner. The startup row
+       keeps its own bench.
    * - W4
      - The landed pinned run took 97 minutes, and the CI time was not split between the drawn core
        and the modes.
@@ -318,4 +327,72 @@ the plan, the locked limits and the landed design found W1 to W5.
      - minor
      - pd reaches the bias from the pin through a kit buffer, and the power bench adds a
        power-down window with the clock and the gate netlist running.
-     - Not built yet. It comes with the modes.
+     - xbuf_pd in circuits/roustat_core.spice, and the pd_power row (power bench, tt).
+
+Fifth review
+------------
+
+One reading of the landed design with all five blocks drawn found X1, one reading of the plan of
+the analog core as one macro found X2 to X6 before any of it was built, and a run of the landed
+design from another folder found X7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - X1
+     - The startup bench took each half's final value from its own mean over 20 ms to 25 ms, so a
+       source half of 10 nA (1 - 0.009 exp(-t / 100 ms)) printed settle_ms = 9.55 while still
+       0.9 % low at 2 ms.
+     - major
+     - Each half's reference comes from an operating point of the same deck at full supply, a
+       half settles only within 0.1 % of it, and a half that drifts by more than 0.02 % over
+       20 ms to 25 ms fails.
+     - Not built yet. It comes with the macro, with a short deck that feeds the slow tail to the
+       settling arithmetic and must fail.
+   * - X2
+     - A planted SRC line along WE puts equal and opposite charge on WE at its two edges, so no
+       corner would catch it.
+     - blocker
+     - The macro's fault draws SRC across the DAC's pcom strap, whose kick drains into WE on one
+       edge and into DUMP on the other.
+     - Not built yet. It comes with the macro (its faults check at all three corners).
+   * - X3
+     - The loop break of pm between WE and the OTA's inverting input cannot be placed in the
+       macro's flat extraction.
+     - blocker
+     - The macro's pm drives the vref pin and reads T = H / (1 - H) with H = v(we) / v(vref),
+       first compared with the Middlebrook figure on the leaves within 2 degrees.
+     - Not built yet. It comes with the macro.
+   * - X4
+     - scripts/merge_extracted.tcl reads a MIM line as a transistor and stops.
+     - major
+     - Two-terminal kit devices pass through, and dummy MIM units on one supply are dropped.
+     - Not built yet. It comes with the macro, with a tcltest case of MIM lines.
+   * - X5
+     - Listing roustat_core would give it conv5 as its bench without naming it there, and the
+       model's charge per transition would still come from the DAC alone.
+     - major
+     - Every command bench that instantiates the macro names it, the rows that need a meter
+       keep the leaves, and the model takes its charge from the macro's steering bench.
+     - Not built yet. It comes with the macro.
+   * - X6
+     - Folding the DAC and the bias to fit the box would redraw signed-off arrays that the box
+       does not need folded.
+     - minor
+     - The blocks are placed as drawn, and an array is folded only if the measured box misses
+       1.3 times the blocks' sum.
+     - Not built yet. It comes with the macro (its area in the datasheet).
+   * - X7
+     - scripts/model.tcl wrote the absolute path of the sequencer's .vvp into d_cosim's
+       sim_args, and ngspice lowercased it, so conv5 failed in a checkout whose path holds a
+       capital letter.
+     - major
+     - The command benches reference the sequencer as the plain decks do.
+     - Not built yet. It comes with the macro, with a short d_cosim deck run from a folder with
+       capital letters.

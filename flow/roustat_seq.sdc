@@ -27,8 +27,9 @@ set_max_fanout 12 [current_design]
 # comp is the latch output, valid from 1 us after the rising edge that it follows
 set_input_delay -clock clk -max 1000.0 [get_ports comp]
 set_input_delay -clock clk -min 0.0 [get_ports comp]
-set_input_delay -clock clk -max 2000.0 [get_ports {osr rst_n}]
-set_input_delay -clock clk -min 0.0 [get_ports {osr rst_n}]
+# RST_N and pd reach only asynchronous pins, where this budget is timed as recovery and removal
+set_input_delay -clock clk -max 2000.0 [get_ports {osr[*] run rst_n pd}]
+set_input_delay -clock clk -min 0.0 [get_ports {osr[*] run rst_n pd}]
 
 # OUTPUTS
 set_output_delay -clock clk -max 2000.0 [all_outputs]

@@ -19,10 +19,10 @@ proc drop {net x y {from m1}} {
     lappend drops [list $net $x $y]
 }
 
-# Substrate tie strip along x1..x2, bottom edge at y; returns its centre line
-proc tap {x1 x2 y} {
-    rect psubdiff $x1 $y $x2 [expr {$y + 0.6}]
-    rect psubdiffcont [expr {$x1 + 0.2}] [expr {$y + 0.215}] [expr {$x2 - 0.2}] [expr {$y + 0.385}]
+# Tie strip along x1..x2, bottom edge at y: substrate (p) or well (n); returns its centre line
+proc tap {x1 x2 y {kind p}} {
+    rect ${kind}subdiff $x1 $y $x2 [expr {$y + 0.6}]
+    rect ${kind}subdiffcont [expr {$x1 + 0.2}] [expr {$y + 0.215}] [expr {$x2 - 0.2}] [expr {$y + 0.385}]
     rect locali [expr {$x1 + 0.12}] [expr {$y + 0.135}] [expr {$x2 - 0.12}] [expr {$y + 0.465}]
     rect mcon [expr {$x1 + 0.2}] [expr {$y + 0.215}] [expr {$x2 - 0.2}] [expr {$y + 0.385}]
     rect metal1 [expr {$x1 + 0.14}] [expr {$y + 0.155}] [expr {$x2 - 0.14}] [expr {$y + 0.445}]
@@ -220,11 +220,12 @@ proc mirror_array {type w l nf pattern groups c0 y gap supply} {
 }
 
 # SERIES STACK
-# nf fingers in series on one gate net, with a substrate tie strip below.  The
-# source and drain leave sideways and the gate from its upper contact row.
-proc stack {type w l nf x0 y snet gnet dnet supply} {
+# nf fingers in series on one gate net. The gate leaves from its upper contact row and
+# the source and drain sideways, each on a drop unless its net is "". More generator
+# parameters may follow.
+proc fet {type w l nf x0 y snet gnet dnet args} {
     set half [expr {(($nf - 1) * ($l + 0.29) + $l + 0.58) / 2.0}]
-    set dev [device $type [expr {$x0 + $half - 0.145}] $y w $w l $l nf $nf m 1 guard 0]
+    set dev [device $type [expr {$x0 + $half - 0.145}] $y w $w l $l nf $nf m 1 guard 0 {*}$args]
     set cols [dict get $dev cols]
     set yy [lindex [dict get $dev rows] 0]
     set c0 [lindex $cols 0]
@@ -236,15 +237,27 @@ proc stack {type w l nf x0 y snet gnet dnet supply} {
     wire metal1 $xg [expr {$gy - 0.05}] $xg [expr {$gy + 0.76}] 0.23
     drop $gnet $xg [expr {$gy + 0.6}]
 
-    set xs [expr {$c0 - 0.8}]
-    stub $c0 $yy $xs
-    drop $snet $xs $yy
-    stub $cend $yy [expr {$cend + 0.8}]
-    drop $dnet [expr {$cend + 0.8}] $yy
+    if {$snet ne ""} {
+        stub $c0 $yy [expr {$c0 - 0.8}]
+        drop $snet [expr {$c0 - 0.8}] $yy
+    }
+    if {$dnet ne ""} {
+        stub $cend $yy [expr {$cend + 0.8}]
+        drop $dnet [expr {$cend + 0.8}] $yy
+    }
+    return [dict create cols $cols row $yy right [expr {$cend + 1.5}] \
+                bottom [expr {$yy - $w / 2.0}] top [expr {$gy + 0.76}]]
+}
 
-    set ytap [tap [expr {$c0 - 1.2}] [expr {$cend + 0.5}] [expr {$yy - $w / 2.0 - 1.34}]]
-    drop $supply $xs $ytap
-    return [dict create cols $cols row $yy right [expr {$cend + 1.5}]]
+# The same with a substrate tie strip below, tied to supply
+proc stack {type w l nf x0 y snet gnet dnet supply} {
+    set dev [fet $type $w $l $nf $x0 $y $snet $gnet $dnet]
+    set c0 [lindex [dict get $dev cols] 0]
+    set cend [lindex [dict get $dev cols] end]
+    set ytap [tap [expr {$c0 - 1.2}] [expr {$cend + 0.5}] [expr {[dict get $dev bottom] - 1.34}]]
+    drop $supply [expr {$c0 - 0.8}] $ytap
+    dict set dev tap $ytap
+    return $dev
 }
 
 # DEVICES
@@ -252,13 +265,43 @@ proc stack {type w l nf x0 y snet gnet dnet supply} {
 set array [mirror_array sky130_fd_pr__nfet_01v8 10 20 10 {D A | B B | A D} \
                {A {iref iref vss 1.0} B {ib_dac iref vss 2.0}} 5.0 2.0 5.0 vss]
 
-# OTA bias stack beside the array, level with its upper rows
-set ota [stack sky130_fd_pr__nfet_01v8 9.5 20 2 [expr {[dict get $array right] + 3.0}] \
-             [expr {[dict get $array top] - 12.0}] vss iref ib_ota vss]
+# OTA bias stack beside the array, level with its upper rows, and the power-down
+# switch beyond its drain, joined to it on metal 1
+set yota [expr {[dict get $array top] - 12.0}]
+set ota [stack sky130_fd_pr__nfet_01v8 9.5 20 2 [expr {[dict get $array right] + 3.0}] $yota vss iref "" vss]
+set xswitch [expr {[lindex [dict get $ota cols] end] + 2.0}]
+set switch [fet sky130_fd_pr__nfet_01v8 1 0.5 1 $xswitch $yota "" pdb ib_ota]
+stub [lindex [dict get $ota cols] end] $yota $xswitch
+tap [expr {$xswitch - 2.2}] [expr {$xswitch + 1.29}] [expr {[dict get $ota tap] - 0.3}]
+
+# CHARGE BALANCE
+# Below the stack, its gate drop on the stack's own gate drop
+set xbalance [expr {[lindex [dict get $ota cols] 0] + 5.145}]
+set balance [fet sky130_fd_pr__nfet_01v8 9.5 10 1 $xbalance [expr {$yota - 13.0}] pd iref pd]
+set ystrip [tap [expr {$xbalance - 2.4}] [expr {$xbalance + 10.79}] [expr {[dict get $balance bottom] - 1.34}]]
+drop vss [expr {$xbalance - 2.0}] $ystrip
+
+# POWER-DOWN LOGIC
+# The pd inverter and the ib_ota pull-up in one row below the stack, the NMOS on a
+# substrate tie strip and both PMOS in one n-well over its own tie strip. Their drops
+# rise past the stack right of its middle contact column, which a drop may reach.
+set xlogic [expr {[lindex [dict get $ota cols] 0] + 22.0}]
+set ylogic [expr {$yota - 10.0}]
+set ystrip [expr {$ylogic - 0.21 - 1.34}]
+fet sky130_fd_pr__nfet_01v8 0.42 1 1 $xlogic $ylogic vss pd pdb
+tap [expr {$xlogic - 1.2}] [expr {$xlogic + 1.79}] $ystrip
+drop vss [expr {$xlogic - 0.8}] [expr {$ystrip + 0.3}]
+set xwell [expr {$xlogic + 4.0}]
+fet sky130_fd_pr__pfet_01v8 0.42 1 1 $xwell $ylogic vdd pd pdb
+set pullup [fet sky130_fd_pr__pfet_01v8 0.42 1 1 [expr {$xwell + 4.0}] $ylogic vdd pdb ib_ota]
+tap [expr {$xwell - 1.2}] [expr {$xwell + 5.79}] $ystrip n
+drop vdd [expr {$xwell - 0.8}] [expr {$ystrip + 0.3}]
+rect nwell [expr {$xwell - 1.5}] [expr {$ystrip - 0.3}] [expr {$xwell + 6.1}] [dict get $pullup top]
 
 # CHANNEL
-# One metal-3 bus a net above the devices, bottom to top
-set order {vss iref ib_dac ib_ota}
+# One metal-3 bus a net above the devices, bottom to top. vss lies between ib_dac and
+# ib_ota, whose step at wake-up otherwise reaches the DAC's reference diode.
+set order {iref ib_dac vss ib_ota pd pdb}
 set ychannel [expr {[dict get $array top] + 1.5}]
 set bus {}
 set k 0
@@ -266,22 +309,23 @@ foreach net $order {
     dict set bus $net [expr {$ychannel + $k}]
     incr k
 }
-set yvdd [expr {$ychannel + $k}]
+dict set bus vdd [expr {$ychannel + $k}]
 
 # DROPS TO THE BUSES
 set reach [drops_to_buses $drops $bus]
 
 # PORTS
-# Every port bus starts at the left edge, and vdd, which no device uses, crosses the block.
+# Every port bus starts at the left edge, and vdd crosses the block. pdb is no port and
+# starts at its first drop.
 set xleft [dict get $array left]
-set xright [dict get $ota right]
-set ports {vdd vss iref ib_ota ib_dac}
-dict set reach vdd $xright
-dict set bus vdd $yvdd
+set xright [dict get $switch right]
+set ports {vdd vss iref ib_ota ib_dac pd}
+dict lappend reach vdd $xright
 dict for {net xs} $reach {
     set yb [dict get $bus $net]
     set xend [tcl::mathfunc::max {*}$xs]
-    wire metal3 $xleft $yb [expr {$xend + 0.2}] $yb 0.4
+    set xstart [expr {$net in $ports ? $xleft : [tcl::mathfunc::min {*}$xs] - 0.2}]
+    wire metal3 $xstart $yb [expr {$xend + 0.2}] $yb 0.4
     if {$net in $ports} {
         box [g $xleft]um [g [expr {$yb - 0.15}]]um [g [expr {$xleft + 0.3}]]um [g [expr {$yb + 0.15}]]um
         label $net c metal3

@@ -22,6 +22,8 @@ module conv_tb #(
   real  currents[$];
   int   used = LANES;
   int   finished = 0;
+  int   cycles = 256;
+  int   decisions = 0;                 // +free=N: N free-running decisions a lane
 
   always #HALF clk = ~clk;
 
@@ -30,7 +32,19 @@ module conv_tb #(
     int handle;
     real value;
     if (!$value$plusargs("currents=%s", path)) $fatal(1, "conv_tb: no +currents=FILE");
-    osr = {1'b0, $test$plusargs("long") != 0};
+    void'($value$plusargs("cycles=%d", cycles));
+    case (cycles)
+      64:      osr = 2'b10;
+      256:     osr = 2'b00;
+      1024:    osr = 2'b01;
+      default: $fatal(1, "conv_tb: +cycles=%0d is not 64, 256 or 1024", cycles);
+    endcase
+    // run is taken before the first frame, so that every lane runs free from its first
+    // reset opening and converts one current alone
+    if ($value$plusargs("free=%d", decisions)) begin
+      if (decisions < 1) $fatal(1, "conv_tb: +free=%0d is no count of decisions", decisions);
+      run = 1'b1;
+    end
     if ($value$plusargs("lanes=%d", used) && (used < 1 || used > LANES)) begin
       $fatal(1, "conv_tb: +lanes=%0d outside 1 to %0d", used, LANES);
     end
@@ -39,6 +53,10 @@ module conv_tb #(
     while ($fscanf(handle, "%f", value) == 1) currents.push_back(value);
     $fclose(handle);
     if (currents.size() == 0) $fatal(1, "conv_tb: %s holds no current", path);
+    if (run && currents.size() > used) begin
+      $fatal(1, "conv_tb: a free-running lane converts one current, %0d given for %0d lanes",
+             currents.size(), used);
+    end
     #RELEASE rst_n = 1'b1;
   end
 
@@ -52,6 +70,7 @@ module conv_tb #(
     int   index = lane;
     real  vout_low = 10.0, vout_high = -10.0, we_error = 0.0;
     real  residue = 0.0;                 // VOUT at the frame's last rising edge
+    int   taken = 0, ones = 0;           // free-running decisions and their ones
 
     roustat_model #(.C_DL(C_DL), .R_CT(R_CT)) model (
         .clk, .rst_n, .osr, .run, .pd, .iin,
@@ -85,6 +104,21 @@ module conv_tb #(
       if (index < currents.size()) begin
         #SWAP iin = currents[index];
       end else begin
+        finished++;
+      end
+    end
+
+    // FREE-RUNNING
+    // Each DAC period's decision is read at the rising edge in its middle. The row has
+    // the count of ones in the code column.
+    always @(posedge clk) if (run && !rst && lane < used && index < currents.size()
+                              && taken < decisions) begin
+      taken++;
+      ones += int'(bitstream);
+      if (taken == decisions) begin
+        $display("%0d %.6e %0d %.4f %.4f %.3f %0d %.5f", index, currents[index], ones,
+                 vout_low, vout_high, we_error * 1.0e3,
+                 (vout_low <= VOUT_MIN + 1.0e-6 || vout_high >= VOUT_MAX - 1.0e-6), residue);
         finished++;
       end
     end

@@ -19,7 +19,7 @@ module roustat_seq (
 
   // Reset periods held after pd falls, on top of the two-edge release, so that the OTA
   // has pulled WE back to VREF before a frame starts.
-  localparam int WAKE_PERIODS = 30;
+  localparam int WAKE_PERIODS = 16;
   localparam int ASLEEP_EDGES = WAKE_PERIODS + 2;
 
   // STROBE
@@ -42,10 +42,13 @@ module roustat_seq (
   end
 
   // WAKE-UP HOLD
-  // A shift register that pd fills with ones and that empties one bit a falling edge.
-  // It is not touched by RST_N, so a wake-up still runs its course when RST_N is low
-  // or is released with pd. Unlike a counter, it flushes an unknown power-up state
-  // within ASLEEP_EDGES falling edges, so hold RST_N low that long at power-up.
+  // pd fills the register with ones and every falling edge shifts in a zero. RST_N does
+  // not touch it, so a wake-up runs its course when RST_N is low or is released with pd.
+  // ready waits for the whole register to be empty. Because zeros only shift in, an
+  // unknown power-up state then delays the first frame by at most ASLEEP_EDGES falling
+  // edges and can never drop ready inside a frame. A counter would be smaller, but its
+  // unknown power-up count never resolves in four-state simulation, where the conversion
+  // decks run this module with pd tied low.
   logic [ASLEEP_EDGES-1:0] asleep;
 
   always_ff @(negedge clk or posedge pd) begin
@@ -53,7 +56,7 @@ module roustat_seq (
     else    asleep <= {asleep[ASLEEP_EDGES-2:0], 1'b0};
   end
 
-  wire ready = armed[1] & ~asleep[ASLEEP_EDGES-1];
+  wire ready = armed[1] & ~|asleep;
 
   // FRAME
   // Period 0 of a frame is the reset period, in which the first decision is
@@ -88,7 +91,9 @@ module roustat_seq (
       snk       <= 1'b0;
       bitstream <= 1'b0;
       valid     <= 1'b0;
-    end else if (!ready) begin
+    end else if (!ready || (period == 11'd0 && free && !run)) begin
+      // Held in reset. When run falls in the reset period of a free-running frame,
+      // that frame never opens and the reset period of a counted one starts here.
       period    <= '0;
       frame_osr <= osr;
       free      <= run;

@@ -9,6 +9,11 @@ namespace eval characterise {
     variable leak_low_v 0.30
     variable leak_high_v 1.27
 
+    # The OTA's output range ends where its gain has fallen this far below its value
+    # at VREF. Ten bisection steps find each end within about 1 mV.
+    variable range_drop_db 6.0
+    variable range_steps 10
+
     # Figures that each deck must print
     variable expected {
         dac {i_src_na i_snk_na g_src_ps g_snk_ps q_to_src_fc q_to_snk_fc}
@@ -22,7 +27,7 @@ namespace eval characterise {
         i_src_na {0.5 100} i_snk_na {0.5 100} g_src_ps {-1e5 1e5} g_snk_ps {-1e5 1e5}
         q_to_src_fc {-100 100} q_to_snk_fc {-100 100}
         ota_offset_mv {-600 600} dc_gain_db {0 200} gm_us {0.01 1e4}
-        vout_low_v {-0.5 0.6} vout_high_v {0.6 2.5}
+        vout_low_v {-0.5 0.55} vout_high_v {0.65 2.5}
         cint_pf {0.1 100} leak_low_fa {-1e6 1e6} leak_mid_fa {-1e6 1e6} leak_high_fa {-1e6 1e6}
         reset_charge_fc {-100 100} comparator_offset_mv {-20 20}
     }
@@ -192,9 +197,10 @@ xbias vdd 0 iref ib_ota ib_dac 0 bias
 
 * DC-ONLY FEEDBACK
 * The inductor closes the loop at DC alone and the 1 F capacitor grounds inn for AC,
-* so VOUT sits at VREF plus the input offset.
+* so VOUT sits at VREF plus the input offset, less the shift source's value.
 xota vdd 0 vref inn out ib_ota ota
-lfb out inn 1e12
+vshift fb out dc 0
+lfb fb inn 1e12
 cshort inn 0 1
 cload out 0 2.1p
 
@@ -209,44 +215,73 @@ lfb_gm out_gm inn_gm 1e12
 cshort_gm inn_gm 0 1
 cload_gm out_gm 0 1u
 
-* OUTPUT RANGE
-* Open loop with inn set from the sweep source.
-iref_ol vdd iref_ol 100n
-rshunt_ol vdd iref_ol 100g
-vdac_ol ib_dac_ol 0 {vdd-1.25}
-xbias_ol vdd 0 iref_ol ib_ota_ol ib_dac_ol 0 bias
-vinn inn_ol 0 0.6
-xota_ol vdd 0 vref inn_ol out_ol ib_ota_ol ota
-
 .control
 set num_threads=1
 op
 let ota_offset_mv = (v(out) - 0.6) * 1e3
 echo "ota_offset_mv = $&ota_offset_mv"
-* WE 10 mV either side of its balance point, for the output range
-let above = v(out) + 0.01
-let below = v(out) - 0.01
-set above = "$&above"
-set below = "$&below"
+let top = 0.61 - v(vdd)
+set top = "$&top"
 ac lin 1 1 1
 let dc_gain_db = db(mag(v(out)))
 echo "dc_gain_db = $&dc_gain_db"
+let floor_db = dc_gain_db - @DROP@
+set floor_db = "$&floor_db"
 ac lin 1 1e3 1e3
 let gm_us = mag(v(out_gm)) * 2 * pi * 1e3 * 1e-6 * 1e6
 echo "gm_us = $&gm_us"
 
-alter vinn dc = $above
+* OUTPUT RANGE
+* Each end is where the gain at 1 Hz has fallen @DROP@ dB below its value at VREF,
+* bisected over the shift from VREF to 10 mV short of either rail. Every step runs its
+* own analysis, so the search is held in string variables rather than vectors. The
+* tight tolerance keeps VOUT consistent with the gain at the same point, because the
+* open-loop gain multiplies any error left at WE.
+option reltol=1e-6
+set inner = 0
+set outer = 0.59
+repeat @STEPS@
+  let middle = ($inner + $outer) / 2
+  set middle = "$&middle"
+  alter vshift dc = $middle
+  ac lin 1 1 1
+  let gain_db = db(mag(v(out)))
+  if gain_db ge $floor_db
+    set inner = "$middle"
+  else
+    set outer = "$middle"
+  end
+end
+alter vshift dc = $inner
 op
-let vout_low_v = v(out_ol)
+let vout_low_v = v(out)
 echo "vout_low_v = $&vout_low_v"
-alter vinn dc = $below
+
+set inner = 0
+set outer = "$top"
+repeat @STEPS@
+  let middle = ($inner + $outer) / 2
+  set middle = "$&middle"
+  alter vshift dc = $middle
+  ac lin 1 1 1
+  let gain_db = db(mag(v(out)))
+  if gain_db ge $floor_db
+    set inner = "$middle"
+  else
+    set outer = "$middle"
+  end
+end
+alter vshift dc = $inner
 op
-let vout_high_v = v(out_ol)
+let vout_high_v = v(out)
 echo "vout_high_v = $&vout_high_v"
 .endc
 .end
 }
-    return [string map [list @HEAD@ [head {Characterisation: OTA offset, gain, transconductance and output range}]] $text]
+    variable range_drop_db
+    variable range_steps
+    return [string map [list @HEAD@ [head {Characterisation: OTA offset, gain, transconductance and output range}] \
+        @DROP@ $range_drop_db @STEPS@ $range_steps] $text]
 }
 
 proc characterise::integrator_deck {} {

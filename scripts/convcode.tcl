@@ -98,18 +98,10 @@ proc convcode::falling_edges {times values threshold} {
     return $edges
 }
 
-# FRAMES
+# PERIODS
 # Each clock period is read a quarter period after its falling edge, where RST,
-# SRC and SNK have settled. A frame is a run of DAC periods between two reset
-# periods, and the reset period after it carries the sequencer's own code. A
-# frame whose reset period has VALID low was cut short by RST_N and is skipped.
-# The residue is VOUT at the frame's last rising edge, the charge that the code
-# leaves over, which the model is held to where codes alone cannot tell.
-proc convcode::frames {data {overloaded {}}} {
-    variable vout_low
-    variable vout_high
-    variable we_limit
-
+# SRC and SNK have settled. Returns the clock period and one state a period.
+proc convcode::periods {data} {
     set times [dict get $data time]
     set clock [dict get $data v(clk)]
     set high [tcl::mathfunc::max {*}$clock]
@@ -123,16 +115,58 @@ proc convcode::frames {data {overloaded {}}} {
     }
     set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
 
+    set names {rst src snk valid c9 c8 c7 c6 c5 c4 c3 c2 c1 c0}
+    if {[dict exists $data v(bit)]} {
+        lappend names bit
+    }
     set states {}
     foreach edge $edges {
         set t [expr {$edge + $period / 4.0}]
         if {$t > [lindex $times end]} break
         set state [dict create time $edge]
-        foreach name {rst src snk valid c9 c8 c7 c6 c5 c4 c3 c2 c1 c0} {
+        foreach name $names {
             dict set state $name [expr {[value_at $times [dict get $data v($name)] $t] > $threshold}]
         }
+        set code 0
+        foreach bit {c9 c8 c7 c6 c5 c4 c3 c2 c1 c0} {
+            set code [expr {2 * $code + [dict get $state $bit]}]
+        }
+        dict set state code $code
         lappend states $state
     }
+    return [list $period $states]
+}
+
+proc convcode::decision {state} {
+    if {[dict get $state src] == [dict get $state snk]} {
+        error "DAC period at [format %.3e [dict get $state time]] s has src = snk = [dict get $state src]"
+    }
+    return [list [dict get $state time] [dict get $state snk]]
+}
+
+# Refuses an integrator outside the OTA's output range or an electrode off VREF
+proc convcode::check_excursion {excursion start what} {
+    variable vout_low
+    variable vout_high
+    variable we_limit
+    lassign $excursion low high we_error
+    if {$low < $vout_low || $high > $vout_high} {
+        error "integrator ran away in the $what from [format %.3e $start] s: VOUT spans [format %.3f $low] V to [format %.3f $high] V"
+    }
+    if {abs($we_error) > $we_limit} {
+        error "electrode left VREF by [format %.1f [expr {1e3 * $we_error}]] mV in the $what from [format %.3e $start] s"
+    }
+}
+
+# FRAMES
+# A frame is a run of DAC periods between two reset periods, and the reset period
+# after it carries the sequencer's own code. A frame whose reset period has VALID
+# low was cut short by RST_N or by run and is skipped. The residue is VOUT at the
+# frame's last rising edge, the charge that the code leaves over, which the model
+# is held to where codes alone cannot tell.
+proc convcode::frames {data {overloaded {}}} {
+    lassign [periods $data] period states
+    set times [dict get $data time]
 
     set frames {}
     set inside 0
@@ -146,10 +180,7 @@ proc convcode::frames {data {overloaded {}}} {
         }
         if {!$inside} continue
         if {![dict get $state rst]} {
-            if {[dict get $state src] == [dict get $state snk]} {
-                error "DAC period at [format %.3e [dict get $state time]] s has src = snk = [dict get $state src]"
-            }
-            lappend decisions [list [dict get $state time] [dict get $state snk]]
+            lappend decisions [decision $state]
             continue
         }
         # RST_N in mid-frame closes the reset with no valid code: the frame is aborted
@@ -157,15 +188,11 @@ proc convcode::frames {data {overloaded {}}} {
             set inside 0
             continue
         }
-        set code 0
-        foreach bit {c9 c8 c7 c6 c5 c4 c3 c2 c1 c0} {
-            set code [expr {2 * $code + [dict get $state $bit]}]
-        }
         set stop [dict get $state time]
         set ones [tcl::mathop::+ 0 {*}[lmap decision $decisions {lindex $decision 1}]]
         set residue [value_at $times [dict get $data v(vout)] [expr {$stop - $period / 2.0}]]
         lappend frames [dict create start $start stop $stop cycles [llength $decisions] ones $ones \
-            sequencer $code decisions $decisions excursion [excursion $data $start $stop] \
+            sequencer [dict get $state code] decisions $decisions excursion [excursion $data $start $stop] \
             residue $residue]
         set inside 0
     }
@@ -175,15 +202,54 @@ proc convcode::frames {data {overloaded {}}} {
     foreach frame $frames {
         incr number
         if {$number in $overloaded} continue
-        lassign [dict get $frame excursion] low high we_error
-        if {$low < $vout_low || $high > $vout_high} {
-            error "integrator ran away in the frame from [format %.3e [dict get $frame start]] s: VOUT spans [format %.3f $low] V to [format %.3f $high] V"
-        }
-        if {abs($we_error) > $we_limit} {
-            error "electrode left VREF by [format %.1f [expr {1e3 * $we_error}]] mV in the frame from [format %.3e [dict get $frame start]] s"
-        }
+        check_excursion [dict get $frame excursion] [dict get $frame start] frame
     }
     return $frames
+}
+
+# FREE-RUNNING DECISIONS
+# The DAC periods after the trace's last reset period, which never closes again in
+# the free-running mode. The first COUNT decisions count. VALID must stay low and
+# CODE must hold, and where the trace has the bitstream it must follow SNK.
+proc convcode::free_run {data count} {
+    lassign [periods $data] period states
+    set last -1
+    for {set k 0} {$k < [llength $states]} {incr k} {
+        if {[dict get [lindex $states $k] rst]} {
+            set last $k
+        }
+    }
+    if {$last < 0} {
+        error "no reset period before the free-running decisions"
+    }
+    set open [lrange $states [expr {$last + 1}] end]
+    if {[llength $open] < $count} {
+        error "trace holds [llength $open] free-running decisions, $count expected"
+    }
+    set open [lrange $open 0 [expr {$count - 1}]]
+    set held [dict get [lindex $states $last] code]
+    set decisions {}
+    foreach state $open {
+        set decision [decision $state]
+        set time [format %.3e [dict get $state time]]
+        if {[dict get $state valid]} {
+            error "VALID is high in the free-running period at $time s"
+        }
+        if {[dict get $state code] != $held} {
+            error "CODE moved from $held to [dict get $state code] in the free-running period at $time s"
+        }
+        if {[dict exists $state bit] && [dict get $state bit] != [lindex $decision 1]} {
+            error "bitstream differs from SNK in the free-running period at $time s"
+        }
+        lappend decisions $decision
+    }
+    set start [dict get [lindex $open 0] time]
+    set stop [expr {[dict get [lindex $open end] time] + $period}]
+    set excursion [excursion $data $start $stop]
+    check_excursion $excursion $start "free-running window"
+    set ones [tcl::mathop::+ 0 {*}[lmap decision $decisions {lindex $decision 1}]]
+    return [dict create start $start stop $stop period $period cycles $count ones $ones \
+        decisions $decisions excursion $excursion]
 }
 
 proc convcode::excursion {data start stop} {
@@ -201,13 +267,14 @@ proc convcode::excursion {data start stop} {
 }
 
 # CODES
-# A frame's code is its count of ones, which must equal the sequencer's own.
+# A frame's code is its count of ones, which must equal the sequencer's own. Each
+# length clamps the sequencer's code at one below its cycle count.
 proc convcode::code {frame cycles} {
     if {[dict get $frame cycles] != $cycles} {
         error "frame from [format %.3e [dict get $frame start]] s holds [dict get $frame cycles] DAC periods, not $cycles"
     }
     set ones [dict get $frame ones]
-    set expected [expr {min($ones, 1023)}]
+    set expected [expr {min($ones, $cycles - 1)}]
     if {[dict get $frame sequencer] != $expected} {
         error "sequencer reports [dict get $frame sequencer], the bitstream counts $ones"
     }
@@ -217,6 +284,10 @@ proc convcode::code {frame cycles} {
 proc convcode::ideal {current_na cycles} {
     variable iref_na
     return [expr {$cycles * ($current_na + $iref_na) / (2.0 * $iref_na)}]
+}
+
+proc convcode::ideal_density {current_na} {
+    return [ideal $current_na 1]
 }
 
 # Gain and offset in % of full scale from codes at +A and -A

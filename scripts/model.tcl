@@ -1,7 +1,8 @@
 # Usage: tclsh scripts/model.tcl COMMAND ...
 #   inl                                 characterise at the corner, INL of the 1,024-cycle sweep
 #   conv5 ?-codes POSITIVE NEGATIVE?    transistor conversions at +5 nA and -5 nA, then the model's
-#   table PARAMS TABLE ?-cycles N? ?-currents NA ...? ?-sweep FROM_NA TO_NA STEPS_PER_LSB?
+#   table PARAMS TABLE ?-cycles N | -free DECISIONS? ?-currents NA ...?
+#         ?-sweep FROM_NA TO_NA STEPS_PER_LSB? ?-step FROM_NA TO_NA STEP_NA?
 #   frame1024 OUT_FOLDER CORNER PARAMS NOMINAL_PARAMS COMMIT
 # inl and conv5 are command benches and work in SIGNOFF_DIR.
 
@@ -39,6 +40,31 @@ proc model::build {params dir} {
 # Returns one row {current_a code vout_low_v vout_high_v we_error_mv clamped residue_v} a
 # current, the residue being VOUT at the frame's last rising edge.
 proc model::run {binary currents cycles {lanes 16}} {
+    if {$cycles ni {64 256 1024}} {
+        error "the sequencer converts 64, 256 or 1024 cycles, not $cycles"
+    }
+    return [execute $binary $currents [list +lanes=$lanes +cycles=$cycles]]
+}
+
+# FREE-RUNNING DENSITY
+# Each lane runs free from its first reset opening and counts the ones of its first
+# DECISIONS decisions, one current a lane, so the currents go in groups of the lanes.
+# Returns one row {current_a ones vout_low_v vout_high_v we_error_mv clamped residue_v}
+# a current.
+proc model::density {binary currents decisions} {
+    variable lanes
+    if {![string is integer -strict $decisions] || $decisions < 1} {
+        error "'$decisions' is no count of decisions"
+    }
+    set rows {}
+    for {set first 0} {$first < [llength $currents]} {incr first $lanes} {
+        set group [lrange $currents $first [expr {$first + $lanes - 1}]]
+        lappend rows {*}[execute $binary $group [list +lanes=$lanes +free=$decisions]]
+    }
+    return $rows
+}
+
+proc model::execute {binary currents options} {
     set dir [file dirname [file dirname $binary]]
     set list [file join $dir currents.txt]
     set handle [open $list w]
@@ -46,12 +72,7 @@ proc model::run {binary currents cycles {lanes 16}} {
         puts $handle [format %.9e $current]
     }
     close $handle
-    switch -- $cycles {
-        256  {set length {}}
-        1024 {set length +long}
-        default {error "the sequencer converts 256 or 1024 cycles, not $cycles"}
-    }
-    if {[catch {exec $binary +currents=$list +lanes=$lanes {*}$length 2>@1} output]} {
+    if {[catch {exec $binary +currents=$list {*}$options 2>@1} output]} {
         error "model run failed: $output"
     }
     set rows [dict create]
@@ -83,6 +104,32 @@ proc model::sweep_currents {from_na to_na steps_per_lsb} {
         lappend currents [expr {$from + $k * $step}]
     }
     return $currents
+}
+
+proc model::step_currents {from_na to_na step_na} {
+    if {![string is double -strict $step_na] || $step_na <= 0} {
+        error "step '$step_na' is not a positive current"
+    }
+    set currents {}
+    for {set k 0} {$from_na + $k * $step_na <= $to_na + 1e-9 * abs($step_na)} {incr k} {
+        lappend currents [expr {($from_na + $k * $step_na) * 1e-9}]
+    }
+    return $currents
+}
+
+proc model::write_density {path rows decisions} {
+    set handle [open $path w]
+    puts $handle "current_a ones decisions density ideal_density vout_low_v vout_high_v we_error_mv clamped"
+    foreach row $rows {
+        lassign $row current ones low high we_error clamped
+        puts $handle [format "%.6e %d %d %.5f %.5f %s %s %s %s" $current $ones $decisions \
+            [expr {double($ones) / $decisions}] [ideal_density $current] $low $high $we_error $clamped]
+    }
+    close $handle
+}
+
+proc model::ideal_density {current_a} {
+    return [expr {($current_a + 10e-9) / 20e-9}]
 }
 
 proc model::write_table {path rows} {
@@ -208,18 +255,26 @@ proc model::expand_includes {path} {
 # TABLES OUTSIDE SIGNOFF
 proc model::table_command {arguments} {
     set arguments [lassign $arguments params table]
+    set usage "usage: model.tcl table PARAMS TABLE ?-cycles N | -free DECISIONS?\
+?-currents NA ...? ?-sweep FROM TO STEPS_PER_LSB? ?-step FROM TO STEP_NA?"
     if {$params eq "" || $table eq ""} {
-        error "usage: model.tcl table PARAMS TABLE ?-cycles N? ?-currents NA ...? ?-sweep FROM TO STEPS?"
+        error $usage
     }
     set cycles 1024
+    set decisions ""
     set currents {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         switch -- $word {
             -cycles {set arguments [lassign $arguments cycles]}
+            -free {set arguments [lassign $arguments decisions]}
             -sweep {
                 set arguments [lassign $arguments from to steps]
                 set currents [concat $currents [sweep_currents $from $to $steps]]
+            }
+            -step {
+                set arguments [lassign $arguments from to step]
+                set currents [concat $currents [step_currents $from $to $step]]
             }
             -currents {
                 while {[llength $arguments] && [string is double -strict [lindex $arguments 0]]} {
@@ -227,16 +282,22 @@ proc model::table_command {arguments} {
                     lappend currents [expr {$current * 1e-9}]
                 }
             }
-            default {error "unknown option $word"}
+            default {error "unknown option $word; $usage"}
         }
     }
     if {![llength $currents]} {
         error "no currents given"
     }
     set dir [file join [file dirname $table] [file rootname [file tail $table]]_build]
-    set rows [run [build $params $dir] $currents $cycles]
+    set binary [build $params $dir]
+    if {$decisions ne ""} {
+        set rows [density $binary $currents $decisions]
+        write_density $table $rows $decisions
+        return [lmap row $rows {list [lindex $row 0] "[lindex $row 1] of $decisions"}]
+    }
+    set rows [run $binary $currents $cycles]
     write_table $table $rows
-    return $rows
+    return [lmap row $rows {list [lindex $row 0] "code [lindex $row 1]"}]
 }
 
 # 1,024-CYCLE FRAMES AGAINST THE TRANSISTORS
@@ -339,8 +400,8 @@ proc model::main {arguments} {
         frame1024 {frame1024_command $arguments}
         table {
             foreach row [table_command $arguments] {
-                lassign $row current code
-                puts "[format %.4f [expr {$current * 1e9}]] nA: code $code"
+                lassign $row current result
+                puts "[format %.4f [expr {$current * 1e9}]] nA: $result"
             }
         }
         default {error "usage: model.tcl inl | conv5 ?-codes P N? | table PARAMS TABLE ... | frame1024 ..."}

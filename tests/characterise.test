@@ -84,8 +84,8 @@ test parameters-2 {OTA, Cint, leakage and comparator} {
     list [format %.3f [parameter $parameters OTA_GAIN]] \
         [close_to [parameter $parameters OTA_OFFSET] 13.3895e-6] \
         [close_to [parameter $parameters OTA_GM] 66.6014e-6] \
-        [close_to [parameter $parameters VOUT_MIN] 0.0818619] \
-        [close_to [parameter $parameters VOUT_MAX] 1.75238] \
+        [close_to [parameter $parameters VOUT_MIN] 0.315467] \
+        [close_to [parameter $parameters VOUT_MAX] 1.51672] \
         [close_to [parameter $parameters C_INT] 2.0979e-12] \
         [close_to [parameter $parameters I_LEAK] -1.80758e-15] \
         [close_to [parameter $parameters G_LEAK] [expr {9.7e-15 / 0.97}]] \
@@ -104,6 +104,27 @@ test params-text-1 {the parameter file holds one localparam a line} {
     lrange [split $text \n] 1 end
 } [list "localparam real I_SRC      = 1.000000000e-08;  // source half (A)" \
         "localparam real VOUT_MAX   = 1.750000000e+00;" ""]
+
+# OUTPUT RANGE
+# The OTA deck run on stand-in blocks whose gain is 6 dB below its value at VREF at
+# 0.29639 V and 1.50361 V. A drop of 3 dB or 12 dB would move both ends by about 0.1 V.
+test range-1 {the output range ends where the gain has fallen 6 dB below its value at VREF} {
+    set env(SIGNOFF_DIR) [makeDirectory characterise_range]
+    set env(SIGNOFF_HEADER) [file join $cases ota_range header.spice]
+    set env(SIGNOFF_NETLIST) [file join $cases ota_range blocks.spice]
+    characterise::spiceinit $env(SIGNOFF_DIR)
+    set figures [characterise::run_deck ota [characterise::ota_deck]]
+    list [expr {abs([dict get $figures vout_low_v] - 0.29639) < 2e-3}] \
+        [expr {abs([dict get $figures vout_high_v] - 1.50361) < 2e-3}] \
+        [format %.1f [dict get $figures dc_gain_db]] [format %.0f [dict get $figures gm_us]]
+} {1 1 70.7 57}
+
+test range-2 {a range end at VREF, from a search that found no point, is a broken measurement} {
+    set figures [characterise::figures [log_text characterise_tt.log] [all_names] tt.log]
+    dict set figures vout_low_v 0.6
+    set status [catch {characterise::check_sane $figures} message]
+    list $status [string match "vout_low_v = 0.6 lies outside*" $message]
+} {1 1}
 
 # RUNS THAT CANNOT FINISH
 test run-1 {a deck whose simulator is missing fails} {

@@ -135,6 +135,21 @@ test electrode-1 {an electrode 30 mV off VREF is refused} {
     list $status [string match "*electrode left VREF by 30.0 mV*" $output]
 } {1 1}
 
+test clamp-1 {a frame of 16 ones reads 16 while the sequencer clamps at 15} {
+    set path [write_trace [file join $scratch full.dat] [trace_text [list [lrepeat 16 1]] sequencer {15}]]
+    lassign [run_post -trace $path -cycles 16 5] status output
+    list $status [lindex [split $output \n] 0]
+} {0 {code = 16}}
+
+test clamp-2 {a sequencer that does not clamp, or wraps to zero, is refused} {
+    set path [write_trace [file join $scratch unclamped.dat] [trace_text [list [lrepeat 16 1]] sequencer {16}]]
+    lassign [run_post -trace $path -cycles 16 5] unclamped message
+    set path [write_trace [file join $scratch wrapped.dat] [trace_text [list [lrepeat 16 1]] sequencer {0}]]
+    lassign [run_post -trace $path -cycles 16 5] wrapped wrapped_message
+    list $unclamped [string match "*sequencer reports 16*" $message] \
+        $wrapped [string match "*sequencer reports 0*" $wrapped_message]
+} {1 1 1 1}
+
 test cycles-1 {a frame of the wrong length is refused} {
     set path [write_trace [file join $scratch known.dat] [trace_text [list $frame_high]]]
     lassign [run_post -trace $path -cycles 256 5] status output

@@ -30,8 +30,49 @@ test overload-1 {beyond full scale the code saturates, VOUT sits at its limit an
 
 test run-1 {a cycle count that the sequencer does not have fails} {
     set status [catch {model::run $binary {0} 512} message]
-    list $status [string match "*256 or 1024*" $message]
+    list $status [string match "*64, 256 or 1024 cycles, not 512*" $message]
 } {1 1}
+
+# LENGTHS AND THE FREE-RUNNING MODE
+test codes-4 {64-cycle codes at +5 nA and -5 nA} {
+    lmap row [model::run $binary {5e-9 -5e-9} 64] {lindex $row 1}
+} {48 16}
+
+test codes-5 {a 64-cycle frame beyond full scale clamps at 63} {
+    lindex [model::run $binary {10.5e-9} 64 1] 0 1
+} {63}
+
+test density-1 {200 free-running decisions at +5 nA, 0 nA and -5 nA hold 150, 100 and 50 ones within one} {
+    lmap row [model::density $binary {5e-9 0 -5e-9} 200] {
+        expr {abs([lindex $row 1] - 200 * ([lindex $row 0] + 10e-9) / 20e-9) <= 1.0}
+    }
+} {1 1 1}
+
+test density-2 {more currents than lanes run in groups, each in its own row} {
+    set currents [model::step_currents -9.5 9.5 1]
+    set rows [model::density $binary $currents 100]
+    list [llength $rows] [expr {[lindex $rows 0 1] <= 3}] [expr {[lindex $rows end 1] >= 97}] \
+        [format %.1f [expr {[lindex $rows end 0] * 1e9}]]
+} {20 1 1 9.5}
+
+test density-3 {a count of decisions that is no whole number fails} {
+    set status [catch {model::density $binary {0} 1.5} message]
+    list $status [string match "*no count of decisions*" $message]
+} {1 1}
+
+test density-4 {the density table gives ones, density and the ideal density} {
+    set path [file join $scratch density.txt]
+    model::write_density $path [model::density $binary {5e-9} 200] 200
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    lassign [lindex $lines 1] current ones decisions density ideal
+    list [lrange [lindex $lines 0] 0 4] $decisions [expr {abs($density - 0.75) <= 0.005}] $ideal
+} {{current_a ones decisions density ideal_density} 200 1 0.75000}
+
+test step-1 {currents in steps of a given size, both ends included} {
+    lmap current [model::step_currents -1 1 0.5] {format %.2f [expr {$current * 1e9}]}
+} {-1.00 -0.50 0.00 0.50 1.00}
 
 # TRANSISTOR CODES OF make frame1024
 proc write_post {out bench text} {

@@ -13,6 +13,11 @@ clock period. The DAC sinks charge from WE after a 1 and sources charge after a 
 is steered to a dump node at VREF, never switched off. A SystemVerilog sequencer resets the
 integrator, times the DAC and counts the ones of each frame into the code.
 
+Three modes are set at the pins: the conversion length (64, 256 or 1,024 cycles, codes clamped at
+63, 255 and 1023), a free-running loop whose bitstream carries every decision, and power-down, which
+cuts the OTA's bias while the DAC's reference runs on and holds the first frame until WE is back at
+VREF.
+
 ## Block diagram
 
 ```
@@ -25,10 +30,30 @@ integrator, times the DAC and counts the ones of each frame into the code.
                                    SRC/SNK ---> DAC (10 nA source, 10 nA sink)   VOUT --(+) StrongARM --> SR latch --> COMP
                                                  |  unused half -> DUMP = VREF   VREF --(-)   ^ PHI1
   IREF 100 nA --> bias mirror --> OTA bias, DAC reference (100 nA)                            |
-                                                                                              |
-  CLK 100 kHz, RST_N, OSR --> sequencer (SystemVerilog) --> PHI1, RST, SRC, SNK (kit buffers) +
-                                                        --> CODE[9:0], VALID, BITSTREAM
+                      ^ PD (kit buffer, cuts the OTA bias alone)                              |
+  CLK 100 kHz, RST_N,                                                                         |
+  OSR[1:0], RUN, PD --> sequencer (SystemVerilog) --> PHI1, RST, SRC, SNK (kit buffers) ------+
+                                                  --> CODE[9:0], VALID, BITSTREAM
 ```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| vref | input | 0.6 V electrode potential |
+| we | analog | working electrode, held at VREF |
+| dump | analog | return of the DAC half that is not on WE, tied to VREF |
+| iref | input | 100 nA reference current |
+| clk | input | 100 kHz clock |
+| rst_n | input | low closes the integrator's reset and parks the DAC at once, and clears CODE |
+| osr[1:0] | input | 00: 256 cycles, 01: 1,024, 10: 64, 11: 1,024; taken at the next frame |
+| run | input | high: free-running loop from the next frame, VALID low, CODE held |
+| pd | input | high: power-down, asynchronous; the OTA loses its bias, the DAC is parked, the reset closed. After pd falls the first frame opens 180 us later |
+| code[9:0] | output | count of the last counted frame |
+| valid | output | high for one clock period after a counted frame |
+| bitstream | output | the decision applied in each DAC period |
+| vout | analog | integrator output, for observation |
 
 ## Results
 
@@ -86,11 +111,11 @@ Other targets, with their run times on this 8-core machine:
 | Target | What it does | Time |
 |---|---|---|
 | `make layout` | draws the OTA, the DAC, Cint, the comparator and the bias mirror with Magic (build/layout/), merges the DAC's and the bias's extractions, and runs signoff on their five configurations: DRC, LVS, extraction and each block's own row | about 5 minutes |
-| `make model` | characterises the blocks at tt through `signoff sim` and prints the real-number model's 1,024-cycle codes at seven currents from -10.5 nA to +10.5 nA | 1 min 21 s |
-| `make sweep` | the model's code against current at tt, ss_cold and ff_hot over +-10.5 nA in eighth-LSB steps, with the characterisation at each corner; writes doc/sweep.md and doc/plots/inl.png | 5 min 11 s, matplotlib's install included |
+| `make model` | characterises the blocks at tt through `signoff sim` and prints the real-number model's 1,024-, 256- and 64-cycle codes at seven currents from -10.5 nA to +10.5 nA, and the ones of 200 free-running decisions | about 1.5 minutes (not timed again with the modes) |
+| `make sweep` | the model's code against current at tt, ss_cold and ff_hot over +-10.5 nA in eighth-LSB steps, with the characterisation at each corner, the 64- and 256-cycle codes and the free-running density at tt, and the modes bench at tt when its run is missing; writes doc/sweep.md and the plots inl.png, sweep.png and density.png | 6 min 20 s with matplotlib's install and the modes bench's run already made; the modes bench adds about 7 minutes |
 | `make crossings` | every block bench, the short whole-circuit benches and startup at four crossings of supply, temperature and passives, then conv9 at reltol 1e-4; writes doc/crossings.md | 42 min 54 s, beside make frame1024 |
 | `make frame1024` | 1,024-cycle frames at +9 nA and -9 nA on the extracted core at ff_hot with the characterisation of that corner, then the model at the same currents with the characterised and the nominal parameters; writes doc/frame1024.md | 28 min 53 s, beside make crossings |
-| `make seq`, `make flow` | the sequencer's Verilator testbench with the Icarus reset test, and its OpenROAD flow | 17 s, about 80 s |
+| `make seq`, `make flow` | the sequencer's Verilator testbench with the Icarus reset test, and its OpenROAD flow | 16 s, 136 s |
 | `make gds`, `make dac-merged`, `make bias-merged`, `make power-netlist` | the five layouts, the merged DAC and bias netlists, the sequencer's gate netlist as kit subcircuits | seconds each |
 
 `make test` took 65 min 20 s (120 CPU-minutes) at commit f2e8b37 and 71 min 54 s (133
@@ -134,8 +159,7 @@ The project needs these tools, which the machine image provides:
 The datasheet (doc/datasheet.md) sets each measured error against its share of the budget, and
 doc/design_review.rst keeps every review finding with the test or run that covers it.
 
-Every row of the specification is built and met in the last CI run, and `signoff/pending` is
-empty. The whole converter runs on transistors with the sequencer in the loop, on the extracted
+Every row of the specification is built and met in the last CI run. The whole converter runs on transistors with the sequencer in the loop, on the extracted
 netlists of all five analog blocks. The DAC's cascodes are scaled with their branch currents, which
 brings its halves within 0.004 nA of each other, and a start-up device takes the DAC out of the
 zero-current state that its cascode bias has after a supply ramp. The real-number model is
@@ -143,6 +167,11 @@ characterised from the same netlists at each corner, and `make frame1024` holds 
 frames of the transistors at ff_hot. Four faults are planted, and each is caught: the bias mirror's
 DAC reference drawn as a diode (the bias configuration's dac_reference row), its source on a wrong
 net (the model's INL row), a sequencer frame one DAC period too long (the sequencer's testbench)
-and a broken top-plate strap in the Cint layout (LVS). The crossings were run on the fully
-extracted core. The three modes (conversion length, free-running bitstream and power-down) are not
-built yet.
+and a broken top-plate strap in the Cint layout (LVS). Three more sequencer faults (osr not loaded
+in reset, CODE cleared where the reset opens, RST_N released through one edge) are caught by the
+sequencer's testbench. The crossings were run on the fully extracted core. The three modes
+(conversion length, free-running bitstream and power-down) are built: the sequencer and its bench,
+power-down in the bias block with its redrawn layout, the wake bench at every corner, the modes
+bench at tt, a power-down window in the power bench, and the model's lengths and free-running
+mode. The analog core is not yet drawn as one macro; its configuration is the one row of
+`signoff/pending`.

@@ -4,12 +4,14 @@ Roustat converts the redox current of an amperometric electrode, over +-10 nA, i
 while it holds the working electrode (WE) at 0.6 V. It is a first-order incremental delta-sigma
 loop. A folded-cascode OTA integrates the electrode current on 2 pF, a StrongARM comparator decides
 once a clock period, and a 10 nA steering DAC returns the charge. One code takes N + 1 periods of a
-100 kHz clock, with N = 1024 for the 10-bit code (97.6 codes a second) or N = 256 for a short
-conversion.
+100 kHz clock, with N = 1024 for the 10-bit code (97.6 codes a second), N = 256 or N = 64 for
+shorter conversions. The loop can also run free and hand out its bitstream, and pd powers the OTA
+down while the clock runs on (see Modes).
 
-The ideal code is N (I_in + I_ref) / (2 I_ref) with I_ref = 10 nA, saturated at 1023. One LSB of the
-1024-cycle code is 19.53 pA, and one count of a 256-cycle code is 78 pA (0.39% of the 20 nA full
-scale).
+The ideal code is N (I_in + I_ref) / (2 I_ref) with I_ref = 10 nA, saturated at N - 1: 1023, 255 or
+63. A 256-cycle code now saturates at 255; a full-scale 256-cycle frame no longer wraps past it. One
+LSB of the 1024-cycle code is 19.53 pA, and one count of a 256-cycle code is 78 pA (0.39% of the
+20 nA full scale).
 
 Every analog block (the OTA, the DAC, the integrating capacitor with its reset, the comparator and
 the bias mirror) is drawn in Magic from the kit's device generators. Every whole-circuit figure in
@@ -33,10 +35,24 @@ made it.
 | phi1, rst, src, snk | input | sequencer outputs, each through a kit buffer inside the core |
 | comp | output | comparator decision, through a kit buffer |
 | vout | analog | integrator output, for observation |
+| pd | input | power-down, high cuts the OTA's bias current. Through a kit buffer to the bias block, straight from the IP's pin, not through the sequencer |
 
-The sequencer (rtl/roustat_seq.sv) has the ports clk, rst_n, osr (0 for 256 cycles, 1 for 1024),
-comp, phi1, rst, src, snk, code[9:0], valid and bitstream. The bitstream port is not called bit,
-because that is a SystemVerilog keyword.
+The sequencer (rtl/roustat_seq.sv) has these ports:
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 100 kHz clock; every register loads on its falling edge |
+| rst_n | input | low closes the reset and parks the DAC at once; CODE is cleared |
+| osr[1:0] | input | frame length: 00 for 256 cycles, 01 for 1024, 10 for 64, 11 for 1024; taken at the next frame |
+| run | input | high makes the loop free-running from the next frame |
+| pd | input | power-down, asynchronous: parks the DAC, closes the reset, VALID low, CODE held. The same pin as the core's pd |
+| comp | input | the comparator's decision |
+| phi1, rst, src, snk | output | drives of the analog core |
+| code[9:0] | output | count of the last counted frame, clamped at N - 1 |
+| valid | output | high for the reset period after a counted frame |
+| bitstream | output | the decision the DAC applies in each period, in every mode |
+
+The bitstream port is not called bit, because that is a SystemVerilog keyword.
 
 ## Operation
 
@@ -49,6 +65,71 @@ period after a frame, and CODE holds its count until the next frame ends.
 RST_N low closes the reset and parks the DAC at once, with no clock edge. Its release is taken
 through two falling edges. The clock must run whenever RST_N is high, because a stopped loop drives
 VOUT to its limit within about 50 us.
+
+## Modes
+
+| Mode | Set by | Frame | Outputs |
+|---|---|---|---|
+| Counted, 1,024 cycles | osr 01 or 11, run low | 1,025 periods, 97.6 codes a second | CODE clamped at 1023, VALID for one period |
+| Counted, 256 cycles | osr 00, run low | 257 periods, 389 codes a second | CODE clamped at 255 |
+| Counted, 64 cycles | osr 10, run low | 65 periods, 1,538 codes a second | CODE clamped at 63 |
+| Free-running | run high | the reset stays open | BITSTREAM carries every decision; VALID low; CODE holds the last counted frame |
+| Power-down | pd high | none | the reset closed, the DAC parked, the OTA without bias; VALID low; CODE held |
+
+A change of osr, or a rise of run, takes effect at the next frame. When run falls, the reset closes
+at the next falling edge and a counted frame begins. RST_N and pd act at once, with no clock edge,
+and each release is taken through two falling edges. After RST_N rises the reset opens at the third
+falling edge. After pd falls it stays closed for the wake-up hold of 16 periods more, and opens at
+the 19th falling edge, 180 us after the release, so that WE is back at VREF before a frame
+integrates (see Power-down). The ones density of the free-running bitstream is
+(I_in + 10 nA) / 20 nA.
+
+The modes bench (benches/modes.sp) runs them on transistors at tt in one deck. It starts from an
+operating point with pd high at +5 nA, lowers pd, converts the first 64-cycle frame after the
+wake-up hold, and then runs 200 free-running decisions at the same current. Run with `signoff sim
+signoff/roustat.toml modes --corner tt` on the extracted blocks, before this commit, with the
+circuits of this commit (7.1 CPU-minutes):
+
+| Figure | Limit | tt |
+|---|---|---|
+| First 64-cycle code after power-down at +5 nA (ideal 48), error (counts) | +-1 | 48, 0 |
+| Ones density of 200 free-running decisions at +5 nA (ideal 0.75), error | +-0.01 | 0.7500, 0 |
+
+![Free-running ones density against input current, model at tt with the transistor point](plots/density.png)
+
+The model's curve comes from `make sweep` (200 decisions a current in 0.05 nA steps, at the tt
+characterisation) and the point from the modes bench.
+
+## Power-down
+
+pd cuts the OTA's bias current alone: a switch in the bias block opens the OTA's bias stack and a
+pull-up holds the OTA's bias line at VDD. The bias diode and the DAC's reference chain run on,
+because the DAC's cascode loop takes up to about 126 ms to restart at ss_cold once its reference has
+stopped. The sequencer parks both DAC halves on DUMP and closes the reset. In power-down WE's only
+path is the cell, so it drifts towards VREF + I x 100 MOhm with a 10 ms time constant: 1.6 V at
++10 nA, and to the junction clamp near 0 V at -10 nA. On waking the OTA must move up to 100 pC back
+through the double layer.
+
+The wake bench (benches/wake.sp) starts from an operating point with pd high at +10 nA and at
+-10 nA, with the reset closed and no clock, lowers pd at 100 us and prints the time until WE is
+back within 1 mV of VREF; the wake-up time is the larger of the two. It also prints the analog
+core's supply current with pd high, averaged over the transient before pd falls. That is the analog
+core's current with the clock stopped. Each figure is from `signoff sim signoff/roustat.toml wake
+--corner X` on the extracted blocks, with the circuits of this commit (about 0.3 CPU-minutes a
+corner):
+
+| Corner | Wake-up at +10 / -10 nA (us) | Wake-up time (us), limit 120 | WE at the start, +10 / -10 nA (V) | Analog core current, pd high, clock stopped (nA), limit 500 |
+|---|---|---|---|---|
+| tt | 53.2 / 34.3 | 53.2 | 1.596 / -0.127 | 270.7 |
+| ss_cold | 45.8 / 34.7 | 45.8 | 1.598 / -0.132 | 269.3 |
+| ff_hot | 53.8 / 33.8 | 53.8 | 1.490 / 0.001 | 318.7 |
+
+The sequencer's wake-up hold of 180 us covers the wake_time row's limit of 120 us with 60 us to
+spare, and the slowest corner's 53.8 us more than three times over. The current includes
+the 100 nA that the bench's reference source draws from the supply into the iref pin.
+
+The power bench adds a window with pd high, the clock running and the sequencer's gate netlist on
+transistors, for the whole IP's power-down power (see Results).
 
 ## Start-up
 
@@ -226,13 +307,14 @@ The characterisation takes about a minute of one core at each corner.
 | INL with the steering charge / without it (LSB) | 0.60 / 0.61 | 0.72 / 0.53 |
 
 `make sweep` records the code against current over +-10.5 nA in eighth-LSB steps at the three
-corners (doc/sweep.md, run on the circuits of commit 53f0879). The worst endpoint INL over +-9 nA
-was 0.61 LSB at tt, 0.66 at ss_cold and 0.65 at ff_hot, against 0.53 to 0.58 LSB with the steering
-charge set to zero. No code was missing. The code is not strictly monotonic: about 500 steps of each
-corner's sweep read one code less than the step before, which is the residue pattern of the
-incremental loop with the double layer's lag. The code reaches 1023 from about +10.0 nA, and VOUT
-reaches the OTA's output limit from about +10.1 nA and below about -10.2 nA, where WE moves by up to
-34 mV at +-10.5 nA.
+corners (doc/sweep.md, made at commit COMMIT_A). The worst endpoint INL over +-9 nA was 0.73 LSB at
+tt, 0.68 at ss_cold and 0.69 at ff_hot, against 0.53 to 0.61 LSB with the steering charge set to
+zero. No code was missing. The code is not strictly monotonic: about 500 steps of each corner's
+sweep read one code less than the step before, which is the residue pattern of the incremental loop
+with the double layer's lag. The code reaches 1023 from about +9.96 to +9.99 nA, and VOUT reaches the
+OTA's output limit (where its gain has fallen 6 dB) from about +10.04 nA and below about -10.19 nA,
+where WE moves by up to 40 mV at +10.5 nA. The same record holds the model's 64-cycle and 256-cycle
+codes at tt, which clamp at 63 and 255, and the free-running density plotted under Modes.
 
 ![INL against code, 1,024 cycles](plots/inl.png)
 ![Code error against current, 1,024 cycles](plots/sweep.png)
@@ -272,20 +354,27 @@ nominal set's error among its parameters.
 
 ## Sequencer
 
-The sequencer's testbench (benches/seq/seq_tb.sv, doc/sequencer.md) runs eleven frames around the
-model in Verilator, at both OSR settings and with RST_N pulled low twice in mid-frame, and counts a
-failure for every frame that does not hold exactly N DAC periods, every move of RST, SRC or SNK off a
-falling edge, every DAC state that does not follow the decision of the rising edge before, every
-CODE that is not the frame's count of ones, and every VALID that does not rise once a frame. It is
-built twice, the second time with the comparator tripping 1 mV above VREF, so that a frame can hold
-1,024 ones and the clamp at 1023 is used.
+The sequencer's testbench (benches/seq/seq_tb.sv, doc/sequencer.md) runs the sequencer around the
+model in Verilator: 30 counted frames of every length (osr 00, 01, 10 and 11) and three
+free-running stretches, with RST_N and pd pulled in mid-frame, together and apart, and osr changed
+in mid-frame. It counts a failure for every frame that does not hold exactly N DAC periods, every
+move of RST, SRC or SNK off a falling edge, every DAC state that does not follow the decision of the
+rising edge before, every CODE that is not the frame's count of ones clamped at N - 1 or that moves
+outside the frame's end, every VALID outside the reset period, and every reset that does not open at
+the third falling edge after RST_N rises or the 19th after pd falls. It is built twice, the second
+time with the comparator tripping 1 mV above VREF, so that frames reach the clamps at 63, 255 and
+1023. An Icarus reset test runs the sequencer alone from the simulator's unknown state and checks
+every output. Four sequencer faults are planted as patches on copies: osr not loaded while held in
+reset, CODE cleared where the reset opens, RST_N released through one edge, and one DAC period too
+many. Each is caught by the sequencer bench (doc/sequencer.md has the failures each printed).
 
 The flow (flow/) runs the kit's OpenROAD-flow-scripts on sky130_fd_sc_hd with the slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners and a 5% derate. Every register loads on a
-falling edge of the 10 us clock, so the setup slack of 2997 ns is set by the port budgets of the SDC
-(2 us of output delay), and the hold slack of 0.121 ns is at the fast corner. The routed block has
-282 instances on 7,470 um2. No Magic or KLayout DRC was run on its GDS. The flow's own routing DRC
-and antenna checks found nothing.
+falling edge of the 10 us clock, so the setup slack of 2996.1 ns is set by the port budgets of the
+SDC (2 us of output delay), and the hold slack of 0.123 ns is at the fast corner. Synthesis gives
+274 cells, 59 of them flip-flops, and the routed block has 1,397 instances (935 fill and 129 tap
+cells) on 3,810 um2 (`make flow` and `make seq-netlist` on the working tree of this commit). No Magic
+or KLayout DRC was run on its GDS. The flow's own routing DRC and antenna checks found nothing.
 
 ## Conversion plot
 
@@ -455,9 +544,9 @@ half of the share.
   once their block is drawn. The whole-circuit rows simulate every block's extraction.
 - The mismatch samples of the drawn blocks' own configurations were not run. The comparator's
   offset under mismatch was run on its schematic only (see Blocks).
-- `make sweep` and `make model` were not rerun on the fully drawn core, so doc/sweep.md is from
-  commit 53f0879, with the comparator and the bias as schematics and the DAC before its cascodes
-  were scaled.
+- The modes are checked on transistors at tt alone (the modes bench); the other corners of the
+  modes rest on the sequencer bench and the model. The wake bench runs at every corner.
+- The power-down power with the clock running was run at tt only, as the power row is.
 - The overload and reset_mid runs were not rerun on the drawn core.
 - The routed sequencer's GDS had no Magic or KLayout DRC. The power bench uses its synthesized
   netlist, without the clock tree and the wires of the routed block.

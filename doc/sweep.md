@@ -4,10 +4,11 @@
 `make sweep` characterised the blocks at each corner through
 `signoff sim signoff/roustat.toml model_params --corner CORNER` and converted
 1,024-cycle codes with the real-number model from -10.5 nA to +10.5 nA in steps of
-an eighth of an LSB (2.44 pA), at commit 38f2e75 with uncommitted changes. The drawn OTA, Cint and DAC are
-characterised from their extracted netlists, the comparator and the bias from their
-schematics. Every conversion is in the table build/sweep/codes_CORNER.txt, saturated
-codes and conversions with VOUT at its limit included.
+an eighth of an LSB (2.44 pA), at commit 7152e0d with uncommitted changes.
+Every block is characterised from its extracted netlist. Every conversion is in the table
+build/sweep/codes_CORNER.txt, saturated codes and conversions with VOUT at its limit
+included. The OTA's output range, which clamps VOUT in the model, ends where the OTA's
+gain has fallen 6 dB below its value at VREF.
 
 INL and DNL are endpoint figures from the code transitions over -9 nA to +9 nA, in
 LSB, as scripts/inl.tcl computes them for the inl row. The INL without the steering
@@ -18,17 +19,43 @@ pattern at other currents and their worst INL can differ by a few tenths of an L
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Conversions | 8602 | 8602 | 8602 |
-| Worst INL over +-9 nA (LSB) | -0.610 at code 219 | -0.664 at code 196 | -0.652 at code 213 |
-| Worst INL without the steering charge (LSB) | -0.580 | -0.532 | -0.582 |
-| Worst DNL over +-9 nA (LSB) | +0.746 at code 663 | -0.750 at code 503 | +0.743 at code 485 |
+| Worst INL over +-9 nA (LSB) | -0.732 at code 211 | -0.682 at code 256 | -0.693 at code 200 |
+| Worst INL without the steering charge (LSB) | -0.606 | -0.614 | -0.531 |
+| Worst DNL over +-9 nA (LSB) | +0.749 at code 211 | +0.627 at code 565 | -0.751 at code 770 |
 | Missing codes over +-9 nA | 0 | 0 | 0 |
-| Steps where the code falls | 494 | 492 | 502 |
-| Code reaches 1023 from | +10.005 nA | +9.981 nA | +10.027 nA |
-| Code reaches 0 up to | -10.004 nA | -9.987 nA | none |
-| VOUT at a limit, from (positive currents) | +10.113 nA | +10.105 nA | +10.123 nA |
-| VOUT at a limit, up to (negative currents) | -10.244 nA | -10.217 nA | -10.244 nA |
-| Largest WE excursion (mV) | +33.41 at +10.499 nA | +34.25 at +10.499 nA | +31.00 at +10.499 nA |
+| Steps where the code falls | 489 | 462 | 508 |
+| Code reaches 1023 from | +9.979 nA | +9.961 nA | +9.993 nA |
+| Code reaches 0 up to | -10.000 nA | -9.985 nA | none |
+| VOUT at a limit, from (positive currents) | +10.040 nA | +10.032 nA | +10.059 nA |
+| VOUT at a limit, up to (negative currents) | -10.188 nA | -10.156 nA | -10.192 nA |
+| Largest WE excursion (mV) | +38.86 at +10.499 nA | +39.59 at +10.499 nA | +37.12 at +10.499 nA |
 
 ![INL against code, 1,024 cycles](plots/inl.png)
 
 The plot is drawn by scripts/plot_inl.py from build/sweep/inl_CORNER.txt.
+
+## Lengths and the free-running mode at tt
+
+The same characterisation at tt gave the model's 64-cycle and 256-cycle codes at the
+currents of `make model`. Each length clamps its code at 63 and 255.
+
+| Current (nA) | 64 cycles, ideal | 64 cycles, model | 256 cycles, ideal | 256 cycles, model |
+|---|---|---|---|---|
+| -10.5 | -1.6 | 0 | -6.4 | 0 |
+| -9.0 | 3.2 | 4 | 12.8 | 13 |
+| -5.0 | 16.0 | 16 | 64.0 | 64 |
+| +0.0 | 32.0 | 32 | 128.0 | 128 |
+| +5.0 | 48.0 | 48 | 192.0 | 192 |
+| +9.0 | 60.8 | 60 | 243.2 | 243 |
+| +10.5 | 65.6 | 63 | 262.4 | 255 |
+
+In the free-running mode the model counted the ones of its first 200 decisions after
+the reset opened, from -10.5 nA to +10.5 nA in 0.05 nA steps (build/sweep/density_tt.txt).
+Over -9 nA to +9 nA the density lies within 1.0 counts of the ideal, +0.0050 at -5.500 nA.
+At +5.000 nA it reads 0.7500. The modes bench on the extracted netlists at tt (build/modes/run)
+read 0.7500 against the ideal 0.7500, and 48 (ideal 48) in its first 64-cycle frame after
+power-down.
+
+![Free-running density against input current at tt](plots/density.png)
+
+The plot is drawn by scripts/plot_density.py from the density table and the modes bench's post log.
