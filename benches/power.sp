@@ -37,29 +37,50 @@ xseq vdd_seq 0 clk rstn 0 0 0 pd comp phi1 rst src snk c0 c1 c2 c3 c4 c5 c6 c7 c
 * The hold has no reset of its own, and the operating point leaves its 18 flip-flops
 * (WAKE_PERIODS + 2) set, so the first frame would open only after 18 falling edges.
 * The rule of use holds RST_N low for 18 falling edges with the clock running, which
-* empties the hold. These initial conditions start the hold empty instead, at a sixth of
-* the cost of simulating those 180 us: in each kit dfstp_1 the slave latch node
-* a_1032_413# carries Q and a_1182_261# its inverse, and the master node a_476_47# the
-* inverse of the slave's input, with a_652_21# its inverse. The post script fails the run
-* unless the reset then opens at the falling edge at 25 us.
-.ic v(xseq.xasleep_0$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_0$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_0$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_0$_dff_np1_.a_652_21#)=0
-.ic v(xseq.xasleep_1$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_1$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_1$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_1$_dff_np1_.a_652_21#)=0
-.ic v(xseq.xasleep_2$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_2$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_2$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_2$_dff_np1_.a_652_21#)=0
-.ic v(xseq.xasleep_3$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_3$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_3$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_3$_dff_np1_.a_652_21#)=0
-.ic v(xseq.xasleep_4$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_4$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_4$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_4$_dff_np1_.a_652_21#)=0
-.ic v(xseq.xasleep_5$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_5$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_5$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_5$_dff_np1_.a_652_21#)=0
-.ic v(xseq.xasleep_6$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_6$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_6$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_6$_dff_np1_.a_652_21#)=0
-.ic v(xseq.xasleep_7$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_7$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_7$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_7$_dff_np1_.a_652_21#)=0
-.ic v(xseq.xasleep_8$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_8$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_8$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_8$_dff_np1_.a_652_21#)=0
-.ic v(xseq.xasleep_9$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_9$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_9$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_9$_dff_np1_.a_652_21#)=0
-.ic v(xseq.xasleep_10$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_10$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_10$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_10$_dff_np1_.a_652_21#)=0
-.ic v(xseq.xasleep_11$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_11$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_11$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_11$_dff_np1_.a_652_21#)=0
-.ic v(xseq.xasleep_12$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_12$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_12$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_12$_dff_np1_.a_652_21#)=0
-.ic v(xseq.xasleep_13$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_13$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_13$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_13$_dff_np1_.a_652_21#)=0
-.ic v(xseq.xasleep_14$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_14$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_14$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_14$_dff_np1_.a_652_21#)=0
-.ic v(xseq.xasleep_15$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_15$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_15$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_15$_dff_np1_.a_652_21#)=0
-.ic v(xseq.xasleep_16$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_16$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_16$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_16$_dff_np1_.a_652_21#)=0
-.ic v(xseq.xasleep_17$_dff_np1_.a_1032_413#)=0 v(xseq.xasleep_17$_dff_np1_.a_1182_261#)={vdd} v(xseq.xasleep_17$_dff_np1_.a_476_47#)={vdd} v(xseq.xasleep_17$_dff_np1_.a_652_21#)=0
+* empties the hold. Here switches that open 2 ns into the run start it empty instead, at
+* a sixth of the cost of simulating those 180 us. In each kit dfstp_1 the slave latch
+* node a_1032_413# carries Q, and the master node a_476_47# feeds the slave inverted, so
+* the first is held at 0 and the second at VDD. Initial conditions on the same nodes
+* doubled the cost of every time point (doc/failures/power-bench-wake-hold.md). The
+* post script fails the run unless the reset opens at the falling edge at 25 us.
+vhold hold 0 pwl(0 {vdd} 1n {vdd} 2n 0)
+.model hold_switch sw vt={0.5 * vdd} vh=0 ron=100 roff=1e15
+shold_s0 xseq.xasleep_0$_dff_np1_.a_1032_413# 0 hold 0 hold_switch
+shold_m0 xseq.xasleep_0$_dff_np1_.a_476_47# vdd_seq hold 0 hold_switch
+shold_s1 xseq.xasleep_1$_dff_np1_.a_1032_413# 0 hold 0 hold_switch
+shold_m1 xseq.xasleep_1$_dff_np1_.a_476_47# vdd_seq hold 0 hold_switch
+shold_s2 xseq.xasleep_2$_dff_np1_.a_1032_413# 0 hold 0 hold_switch
+shold_m2 xseq.xasleep_2$_dff_np1_.a_476_47# vdd_seq hold 0 hold_switch
+shold_s3 xseq.xasleep_3$_dff_np1_.a_1032_413# 0 hold 0 hold_switch
+shold_m3 xseq.xasleep_3$_dff_np1_.a_476_47# vdd_seq hold 0 hold_switch
+shold_s4 xseq.xasleep_4$_dff_np1_.a_1032_413# 0 hold 0 hold_switch
+shold_m4 xseq.xasleep_4$_dff_np1_.a_476_47# vdd_seq hold 0 hold_switch
+shold_s5 xseq.xasleep_5$_dff_np1_.a_1032_413# 0 hold 0 hold_switch
+shold_m5 xseq.xasleep_5$_dff_np1_.a_476_47# vdd_seq hold 0 hold_switch
+shold_s6 xseq.xasleep_6$_dff_np1_.a_1032_413# 0 hold 0 hold_switch
+shold_m6 xseq.xasleep_6$_dff_np1_.a_476_47# vdd_seq hold 0 hold_switch
+shold_s7 xseq.xasleep_7$_dff_np1_.a_1032_413# 0 hold 0 hold_switch
+shold_m7 xseq.xasleep_7$_dff_np1_.a_476_47# vdd_seq hold 0 hold_switch
+shold_s8 xseq.xasleep_8$_dff_np1_.a_1032_413# 0 hold 0 hold_switch
+shold_m8 xseq.xasleep_8$_dff_np1_.a_476_47# vdd_seq hold 0 hold_switch
+shold_s9 xseq.xasleep_9$_dff_np1_.a_1032_413# 0 hold 0 hold_switch
+shold_m9 xseq.xasleep_9$_dff_np1_.a_476_47# vdd_seq hold 0 hold_switch
+shold_s10 xseq.xasleep_10$_dff_np1_.a_1032_413# 0 hold 0 hold_switch
+shold_m10 xseq.xasleep_10$_dff_np1_.a_476_47# vdd_seq hold 0 hold_switch
+shold_s11 xseq.xasleep_11$_dff_np1_.a_1032_413# 0 hold 0 hold_switch
+shold_m11 xseq.xasleep_11$_dff_np1_.a_476_47# vdd_seq hold 0 hold_switch
+shold_s12 xseq.xasleep_12$_dff_np1_.a_1032_413# 0 hold 0 hold_switch
+shold_m12 xseq.xasleep_12$_dff_np1_.a_476_47# vdd_seq hold 0 hold_switch
+shold_s13 xseq.xasleep_13$_dff_np1_.a_1032_413# 0 hold 0 hold_switch
+shold_m13 xseq.xasleep_13$_dff_np1_.a_476_47# vdd_seq hold 0 hold_switch
+shold_s14 xseq.xasleep_14$_dff_np1_.a_1032_413# 0 hold 0 hold_switch
+shold_m14 xseq.xasleep_14$_dff_np1_.a_476_47# vdd_seq hold 0 hold_switch
+shold_s15 xseq.xasleep_15$_dff_np1_.a_1032_413# 0 hold 0 hold_switch
+shold_m15 xseq.xasleep_15$_dff_np1_.a_476_47# vdd_seq hold 0 hold_switch
+shold_s16 xseq.xasleep_16$_dff_np1_.a_1032_413# 0 hold 0 hold_switch
+shold_m16 xseq.xasleep_16$_dff_np1_.a_476_47# vdd_seq hold 0 hold_switch
+shold_s17 xseq.xasleep_17$_dff_np1_.a_1032_413# 0 hold 0 hold_switch
+shold_m17 xseq.xasleep_17$_dff_np1_.a_476_47# vdd_seq hold 0 hold_switch
 
 * RUN
 * RST_N rises at 2 us. The window opens at the falling edge that starts the reset

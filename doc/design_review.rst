@@ -257,7 +257,8 @@ whole drawn core and its modes found T1 to T5 before any of it was built.
      - A CPU budget for every bench, a profile of one conversion frame, a power window of ten
        DAC periods, the diode fault moved to the bias configuration, and a clean-clone run
        pinned to two cores.
-     - doc/ci_time.md.
+     - doc/ci_time.md. The pinned run with the modes (commit 47a0f25) took 93 min 7 s, over the
+       90 minutes, and is recorded there with the power bench's cut that followed it.
    * - T3
      - With 64 cycles and a full-scale input the count reaches 64, whose six bits read 0.
      - major

@@ -124,17 +124,33 @@ proc fake_reset {text {status 0}} {
 }
 
 proc run_seq {args} {
-    global runner env
-    set env(VVP) [fake_reset "unknown_outputs = 0"]
+    global runner env reset_text
+    set env(VVP) [fake_reset $reset_text]
     set status [catch {exec tclsh $runner reset.vvp {*}$args 2>@1} output]
     unset env(VVP)
     return [list $status $output]
 }
 
+set reset_text "unknown_outputs = 0\nreset_state_errors = 0"
+
 test seq-run-1 {the lanes' failures add up} {
     lassign [run_seq [fake_bench one "failures = 2"] [fake_bench two "failures = 3"]] status output
     list $status [figure $output failures_one] [figure $output failures] [figure $output unknown_outputs]
 } {0 2 5 0}
+
+test seq-run-6 {the reset test's state errors count into the failures} {
+    set reset_text "unknown_outputs = 0\nreset_state_errors = 4"
+    lassign [run_seq [fake_bench one "failures = 2"]] status output
+    set reset_text "unknown_outputs = 0\nreset_state_errors = 0"
+    list $status [figure $output reset_state_errors] [figure $output failures]
+} {0 4 6}
+
+test seq-run-7 {a reset test that prints no state errors fails} {
+    set reset_text "unknown_outputs = 0"
+    set status [lindex [run_seq [fake_bench one "failures = 0"]] 0]
+    set reset_text "unknown_outputs = 0\nreset_state_errors = 0"
+    set status
+} 1
 
 test seq-run-2 {a bench that prints no figure fails} {
     lindex [run_seq [fake_bench silent "frame 1: 256 periods"]] 0

@@ -220,7 +220,8 @@ module reset_tb;
 
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("reset_state_errors = %0d", state_errors);
-    if (state_errors != 0) $fatal(1, "reset state wrong");
+    // State errors are a figure, which benches/seq/run.tcl adds to the failures, so that a
+    // wrong reset state fails the sequencer_bench row with a count instead of ending the run.
     $finish;
   end
 

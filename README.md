@@ -61,41 +61,52 @@ Every analog block is drawn, and every whole-circuit row below simulates the ext
 the OTA, the DAC, Cint, the comparator and the bias mirror, with the kit's logic cells at the
 boundary as schematics. The DAC's and the bias's extractions are merged back to their schematics'
 device counts before simulation (dummies dropped, parallel fingers joined with m and mult). The
-figures come from the clean-clone run of `.ci/run` (`make test`) at commit f2e8b37, pinned to two
-cores. For every row that both runs hold, it printed the same figures, to the digits of this
-table, as the run of commit 884fdb0 from which the table was first filled. The mismatch rows give the range of 30 fixed-seed samples at each corner. doc/datasheet.md names the run
-of every other figure.
+figures come from the clean-clone run of `.ci/run` (`make test`) at commit 47a0f25, pinned to two
+cores. The mismatch rows give the range of 30 fixed-seed samples at each corner. The block rows at
+the bottom are from the same run. doc/datasheet.md names the run of every other figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Code error at +5 nA / -5 nA, 256 cycles (counts) | +-6 | 0 / 0 | -1 / 0 | 0 / 0 | met (function_typ, function) |
+| Code error at +5 nA / -5 nA, 256 cycles (counts) | +-6 | -1 / 0 | 0 / 0 | 0 / 0 | met (function_typ, function) |
 | Codes at +9 nA / -9 nA, 256 cycles (ideal 243.2 / 12.8) | | 243 / 13 | 243 / 13 | 243 / 13 | |
 | Gain error (%FS) | +-2 | -0.17 | -0.17 | -0.17 | met |
 | Offset error (%FS) | +-2 | 0.00 | 0.00 | 0.00 | met |
 | Input current noise 0.1 Hz to 100 Hz, .noise estimate, worse DAC state (pA rms) | 10 (stretch 4) | 0.53 | 0.52 | 0.54 | met, stretch met |
-| Electrode potential error under mismatch (mV) | +-10 | -0.96 to 1.47 | -1.02 to 1.42 | -0.89 to 1.52 | met |
-| Offset error under mismatch (%FS) | +-2 | -0.13 to 0.08 | -0.14 to 0.08 | -0.13 to 0.07 | met |
-| Gain error under mismatch (%FS) | +-2 | -0.22 to 0.32 | -0.07 to 0.51 | -0.35 to 0.16 | met |
-| Loop phase margin (deg) | 55 min | 124.3 | 125.9 | 121.7 | met |
+| Electrode potential error under mismatch (mV) | +-10 | -1.22 to 1.41 | -1.28 to 1.37 | -1.16 to 1.47 | met |
+| Offset error under mismatch (%FS) | +-2 | -0.16 to 0.17 | -0.16 to 0.18 | -0.15 to 0.16 | met |
+| Gain error under mismatch (%FS) | +-2 | -0.24 to 0.40 | -0.09 to 0.58 | -0.36 to 0.22 | met |
+| Loop phase margin (deg) | 55 min | 124.1 | 125.9 | 121.6 | met |
 | Start-up time after a supply ramp (ms) | 10 max | 1.76 | 1.96 | 1.81 | met |
 | Zero-input error at 70 C (pA) | +-20 (stretch) | -0.51 | -0.07 | -1.02 | stretch met |
-| Supply power at 1.8 V, sequencer's gate netlist included (uW) | 30 max | 19.81 | | | met |
+| Supply power at 1.8 V, sequencer's gate netlist included (uW) | 30 max | 19.79 | | | met |
 | INL of the model, 1,024 cycles, -9 nA to +9 nA (LSB) | 2 max | | 0.60 | 0.72 | met |
-| Model minus extracted transistors at +5 nA / -5 nA, 256 cycles (counts) | +-2 | 0 / 0 | +1 / 0 | 0 / 0 | met (agreement) |
+| Model minus extracted transistors at +5 nA / -5 nA, 256 cycles (counts) | +-2 | +1 / 0 | 0 / 0 | 0 / 0 | met (agreement) |
 | Sequencer self-checking bench, failures (Verilator) | 0 | 0 | | | met |
 | Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | | met |
-| Routed sequencer, setup / hold slack over slow and fast corners, 5% derate (ns) | 0 min | 2997.2 / 0.121 | | | met |
+| Routed sequencer, setup / hold slack over slow and fast corners, 5% derate (ns) | 0 min | 2996.1 / 0.123 | | | met |
+| Wake-up time after pd falls, +-10 nA, WE within 1 mV (us) | 120 max (project) | 53.1 | 45.8 | 53.8 | met |
+| Analog core current with pd high, clock stopped (nA) | 500 max (project) | 270.7 | 269.3 | 318.7 | met |
+| Whole-IP power with pd high, clock and gate netlist running (uW) | 1.5 max (project) | 1.04 | | | met |
+| First 64-cycle code after power-down at +5 nA, error (counts) | +-1 (project) | 0 | | | met |
+| Ones density of 200 free-running decisions at +5 nA, error | +-0.01 (project) | 0 | | | met |
 | Routed sequencer, routing and antenna violations | 0 | 0 | | | met |
 | OTA drawn: phase margin (deg), ota configuration | 55 min | 124.9 | 126.5 | 122.4 | met, DRC 0, LVS match, 9,435 um2 |
 | DAC drawn: gain error of its halves (%FS), dac configuration | +-2 | +0.03 | +0.20 | -0.12 | met, DRC 0, LVS match, 96,426 um2 |
 | DAC drawn: sink half less source half (nA), dac configuration | +-0.01 | -0.0034 | -0.0026 | -0.0038 | met |
 | Cint drawn: swing margin at 1.62 V (mV), cint configuration | 0 min | 188.9 | 202.0 | 172.6 | met, DRC 0, LVS match, 2,349 um2 |
 | Comparator drawn: trip point against VREF (mV), comparator configuration | +-20 | -0.53 | -0.53 | +0.48 | met, DRC 0, LVS match, 1,468 um2 |
-| Bias drawn: DAC reference against the bench reference (%), bias configuration | +-0.3 | -0.05 | -0.18 | +0.05 | met, DRC 0, LVS match, 35,516 um2 |
-| Planted faults: bias DAC mirror as a diode, bias DAC mirror source on a wrong net, one DAC period too many, broken Cint strap | caught | | | | all four caught |
+| Bias drawn: DAC reference against the bench reference (%), bias configuration | +-0.3 | -0.05 | -0.18 | +0.05 | met, DRC 0, LVS match, 36,660 um2 |
+| Planted faults: bias DAC mirror as a diode, bias DAC mirror source on a wrong net, broken Cint strap; four sequencer faults | caught | | | | the three block faults caught; the sequencer faults not caught in the CI run (bench ended with no figure), caught after the fix, see below |
 
-The last lines of the six `signoff run`s were `SIGNOFF PASS` for roustat, ota, cint, dac,
-comparator and bias, with `signoff/pending` empty. Only `SIGNOFF PASS` is signed off.
+That run passed every row of roustat and read SIGNOFF PASS for ota, cint, dac, comparator and
+bias, but SIGNOFF FAIL for roustat: the four sequencer faults were not caught, because the reset
+test ended the sequencer bench with $fatal and the row got no value
+(doc/failures/seq-reset-test-fatal.md). The reset test now counts its state errors into the
+bench's failures; `signoff run signoff/roustat.toml --only faults` then printed failures of 10 to
+22,523 on the four faulty copies. That run was stopped before its clean copy's rows ended, so no
+clean-clone run of the fixed tree has been made yet. The same CI run took 93 min 7 s pinned to two
+cores, over the 90 minutes we hold it to; the power bench has since dropped from 28 to 15
+CPU-minutes (doc/ci_time.md). Only `SIGNOFF PASS` is signed off.
 
 ## Set-up and use
 
@@ -118,8 +129,7 @@ Other targets, with their run times on this 8-core machine:
 | `make seq`, `make flow` | the sequencer's Verilator testbench with the Icarus reset test, and its OpenROAD flow | 16 s, 136 s |
 | `make gds`, `make dac-merged`, `make bias-merged`, `make power-netlist` | the five layouts, the merged DAC and bias netlists, the sequencer's gate netlist as kit subcircuits | seconds each |
 
-`make test` took 65 min 20 s (120 CPU-minutes) at commit f2e8b37 and 71 min 54 s (133
-CPU-minutes) at 6a37482, with the same work, in a clean clone pinned to two cores (doc/ci_time.md, with every
+`make test` took 93 min 7 s (171 CPU-minutes) at commit 47a0f25, with the modes' benches, in a clean clone pinned to two cores (doc/ci_time.md, with every
 bench's CPU minutes). `make typ` simulates one frame of the fully extracted core and took 8 min 30 s
 beside other runs. CI runs `.ci/run`, which installs the Debian packages it uses (make, tcl), checks
 the tools of the image and then calls `make test`.
@@ -159,7 +169,7 @@ The project needs these tools, which the machine image provides:
 The datasheet (doc/datasheet.md) sets each measured error against its share of the budget, and
 doc/design_review.rst keeps every review finding with the test or run that covers it.
 
-Every row of the specification is built and met in the last CI run. The whole converter runs on transistors with the sequencer in the loop, on the extracted
+Every row of the converter's configuration was met in the last CI run. The whole converter runs on transistors with the sequencer in the loop, on the extracted
 netlists of all five analog blocks. The DAC's cascodes are scaled with their branch currents, which
 brings its halves within 0.004 nA of each other, and a start-up device takes the DAC out of the
 zero-current state that its cascode bias has after a supply ramp. The real-number model is

@@ -4,6 +4,42 @@ CI runs `.ci/run` on machines of 2 cores as well as 8, with a limit of 120 minut
 run within 90 minutes on 2 cores, and the drawn core within 80, so that the modes' benches (about 10
 CPU-minutes) still fit. Every figure below names the run that made it.
 
+## Clean-clone run with the modes
+
+Commit 47a0f25 (the modes), in a clean clone with a copy of the shared documents beside it, an empty
+HOME and CI=true, pinned with `taskset -c 0,1` and timed with `/usr/bin/time -v`:
+
+| Figure | Value |
+|---|---|
+| Wall time of `.ci/run` | 93 min 7 s, over the 90 minutes we hold it to |
+| User CPU time | 10,278 s (171.3 CPU-minutes) |
+| Verdicts | SIGNOFF PASS on ota, cint, dac, comparator and bias; SIGNOFF FAIL on roustat (23 of 23 rows passed, 4 of 5 faults not caught, doc/failures/seq-reset-test-fatal.md) |
+| roustat groups | spec 4,837 s, faults 265 s |
+
+CPU minutes of the new benches and of those that grew, from the first to the last file of each run
+folder of that run:
+
+| Bench | Runs | CPU minutes | Before the modes (run of f2e8b37) |
+|---|---|---|---|
+| conv5 | 3 | 56.7 | 38.9 |
+| conv9 | 3 | 44.3 | 38.6 |
+| power | 1 | 22.1 | 8.5 |
+| mismatch | 90 | 12.4 | 10.0 |
+| modes | 1 | 8.5 | new |
+| flow | 1 | 3.1 | 2.4 |
+| inl | 2 | 3.1 | 2.8 |
+| startup | 3 | 3.5 | 3.8 |
+| wake | 3 | 0.9 | new |
+| seq | 1 | 0.4 | 0.3 |
+
+The conversions grew by about a third with the modes. We have not yet found whether the bias
+block's power-down devices or the machine's spread take it. The power bench started its sequencer's
+wake-up hold empty through initial conditions, which doubled the cost of each time point; switches
+in their place (after this run) took the whole bench from 28.3 to 14.9 CPU-minutes when run alone
+(`signoff sim signoff/roustat.toml power --corner tt`, same figures), which takes about 6.5 minutes
+off a pinned run. The fault fix adds four short seq runs. No pinned run of the fixed tree has been
+made yet.
+
 ## Pinned clean-clone run
 
 The run of record for the figures is commit f2e8b37, in a clean clone with a copy of the shared documents beside it,

@@ -96,23 +96,26 @@ osr 01 after a release and with osr 11, frames of 64 periods after pd and after 
 with the reset open, VALID low and the DAC on the bitstream. It also loads ones into the wake-up hold
 and releases RST_N early, and expects the reset to open at the 16th edge and the frame to run whole.
 The test starts from the simulator's unknown state with RST_N released after three edges, as the
-conversion decks do. State errors end the test with an error.
+conversion decks do. State errors are counted, not fatal, so that they fail the sequencer_bench row with a count (doc/failures/seq-reset-test-fatal.md).
 
-`make seq` builds both lanes and the reset test, and prints failures_nominal, failures_offset, their
-sum as failures, and unknown_outputs. It stops with an error when a bench does not build, does not
+`make seq` builds both lanes and the reset test, and prints failures_nominal, failures_offset,
+reset_state_errors, unknown_outputs, and failures, the sum of the lanes' failures and the reset
+test's state errors. It stops with an error when a bench does not build, does not
 run to its end or does not print its figure.
 
 ## Planted faults
 
 Each patch in tests/faults/ applies to rtl/roustat_seq.sv. We applied each to a copy of the project
-under /tmp (cp -r, then `make seq` from an empty build/seq).
+under /tmp (cp -r, then `make seq` from an empty build/seq), and then through `signoff run
+signoff/roustat.toml --only faults`, whose faulty copies printed the figures below. That run was
+stopped before its clean copy's rows ended, so it printed no verdict.
 
 | Patch | Fault | Printed by `make seq` |
 |---|---|---|
-| seq_osr_not_loaded | osr not loaded while held in reset | failures = 8 (4 a lane): "frame of 256 DAC periods, expected 1024" with the code far from the ideal, after the RST_N release with osr 01 and after pd with osr 01. The reset test stopped with 2 state errors |
-| seq_code_cleared_at_open | CODE cleared where the reset opens | failures = 22522 (11229 and 11293): "code 0, expected 243 held" from the first frame on, at every edge. The reset test stopped with 1 state error |
-| seq_release_second_edge | RST_N release through one edge | failures = 10 (5 a lane): "reset opened 2 edges after the release" at the four releases, and 0 first frames set by the release. The reset test stopped with 1 state error |
-| seq_extra_dac_period | one DAC period more in every counted frame | failures = 60 (30 a lane): "frame of 257 DAC periods, expected 256", and 65 and 1025 likewise. The reset test stopped with 5 state errors |
+| seq_osr_not_loaded | osr not loaded while held in reset | failures = 10 (4 a lane and 2 reset state errors): "frame of 256 DAC periods, expected 1024" with the code far from the ideal, after the RST_N release with osr 01 and after pd with osr 01 |
+| seq_code_cleared_at_open | CODE cleared where the reset opens | failures = 22523 (11229 and 11293, and 1 reset state error): "code 0, expected 243 held" from the first frame on, at every edge |
+| seq_release_second_edge | RST_N release through one edge | failures = 11 (5 a lane and 1 reset state error): "reset opened 2 edges after the release" at the four releases, and 0 first frames set by the release |
+| seq_extra_dac_period | one DAC period more in every counted frame | failures = 65 (30 a lane and 5 reset state errors): "frame of 257 DAC periods, expected 256", and 65 and 1025 likewise |
 
 The first three are the bugs that the earlier testbench passed: osr held low at every release, CODE
 compared only at the reset's entry, and no check of the reset period after a release.

@@ -28,18 +28,34 @@ broke it.
    gate netlist alone (60 us, 2.5 CPU-minutes) then opened the reset at 45.004 us.
 
 ## Fix
-The power bench sets the hold empty by the third set of initial conditions, with a comment that
-names the rule of use it stands for, and its post script still fails the run unless the reset
-opens at the third falling edge after RST_N rises. The run of the whole bench is in the datasheet's
-Results.
+The bench first set the hold empty by the third set of initial conditions, and its post script
+fails the run unless the reset opens at the third falling edge after RST_N rises. Those initial
+conditions made the bench slow (below), so it now holds the same two latch nodes of each
+flip-flop, the slave at 0 and the master at VDD, through switches that open 2 ns into the run.
+The run of the whole bench is in the datasheet's Results.
 
 ## Cost
 With the hold set empty the bench ran (191 us, RST_N released at 22 us, `signoff sim
 signoff/roustat.toml power --corner tt`) and printed 19.793 uW converting and 0.880 uW in
 power-down, but took 29 CPU-minutes, against 8.5 for the bench with the sequencer before the modes.
-Two 70 us slices of the bench, side by side, found the cause in the gate netlist: 2,092 time points
-in 16.3 CPU-minutes with the sequencer of the modes (274 cells, 59 flip-flops) against 2,107 points
-in 4.5 CPU-minutes with the one before it (180 cells, 39 flip-flops), the analog core the same. The
-points are as many, so each costs more Newton work. We did not find which cells take it. The bench
-now releases RST_N at 2 us instead of 22 us, so that the frame opens 20 us earlier, and keeps its
-power-down window to two clock periods, which shortens the run to 156 us.
+Releasing RST_N at 2 us and shortening the power-down window to two clock periods (156 us in all)
+did not help: 28.3 CPU-minutes, 19.793 uW and 1.035 uW.
+
+Slices of 70 us of the same bench, each run by `signoff sim` at tt through a scratch configuration
+under build/ that includes signoff/roustat.toml (not kept), placed the cost:
+
+| Slice | Frame opens | Time points | CPU minutes | s a point |
+|---|---|---|---|---|
+| sequencer before the modes, no initial conditions | yes | 2,107 | 4.5 | 0.13 |
+| sequencer of the modes, initial conditions on the hold | yes | 2,092 | 16.3 | 0.47 |
+| sequencer of the modes, initial conditions, RST_N held low | no | 1,948 | 15.6 | 0.48 |
+| sequencer of the modes, .nodeset in place of the initial conditions | no, the hold stayed set | 2,020 | 7.6 | 0.23 |
+
+The gate netlist of the modes costs about twice the earlier one a point (0.146 s against 0.075 s
+over 60 us without the core), and the initial conditions double the cost of every point of the whole
+bench again, whether the frame runs or not. Without the core they cost nothing measurable (152 s
+with them, 160 s with .nodeset). We have not found why.
+
+## Switches in place of the initial conditions
+A 40 us slice with the switches opened the reset at 25.004 us and took 5.0 CPU-minutes for 1,258
+time points, 0.24 s a point, against 0.47 s with the initial conditions.
