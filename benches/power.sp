@@ -37,8 +37,8 @@ xseq vdd_seq 0 clk rstn 0 0 0 pd comp phi1 rst src snk c0 c1 c2 c3 c4 c5 c6 c7 c
 * The hold has no reset of its own, and the operating point leaves its 18 flip-flops
 * (WAKE_PERIODS + 2) set, so the first frame would open only after 18 falling edges.
 * The rule of use holds RST_N low for 18 falling edges with the clock running, which
-* empties the hold. Here switches that open 2 ns into the run start it empty instead, at
-* a sixth of the cost of simulating those 180 us. In each kit dfstp_1 the slave latch
+* empties the hold. Here switches that open 2 ns into the run start it empty instead of
+* simulating those 180 us. In each kit dfstp_1 the slave latch
 * node a_1032_413# carries Q, and the master node a_476_47# feeds the slave inverted, so
 * the first is held at 0 and the second at VDD. Initial conditions on the same nodes
 * doubled the cost of every time point (doc/failures/power-bench-wake-hold.md). The

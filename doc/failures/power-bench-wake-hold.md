@@ -58,4 +58,6 @@ with them, 160 s with .nodeset). We have not found why.
 
 ## Switches in place of the initial conditions
 A 40 us slice with the switches opened the reset at 25.004 us and took 5.0 CPU-minutes for 1,258
-time points, 0.24 s a point, against 0.47 s with the initial conditions.
+time points, 0.24 s a point, against 0.47 s with the initial conditions. The whole bench with the switches
+(`signoff sim signoff/roustat.toml power --corner tt`) opened the reset at 25.004 us and printed
+19.793 uW and 1.035 uW, as with the initial conditions, in 14.9 CPU-minutes against 28.3.
