@@ -5,7 +5,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 DRAWN    := ota cint dac comparator bias
 GDS      := $(DRAWN:%=build/layout/%.gds)
-CONFIGS  := $(CONFIG) $(DRAWN:%=signoff/%.toml)
+CONFIGS  := $(CONFIG) $(DRAWN:%=signoff/%.toml) signoff/roustat_core.toml
 IVERILOG ?= iverilog
 VVP      ?= vvp
 
@@ -13,9 +13,22 @@ SEQ_RTL := rtl/roustat_seq.sv
 
 # Every configuration runs even after one fails, and the recipe then fails.
 signoff_each = @status=0; for config in $(1); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# The whole converter's configuration runs beside the others, which follow one another on one
+# job, so that the block configurations' serial checks fill the cores that the converter's long
+# runs leave free. Each run's output is printed whole once both streams end.
+SIGNOFF_LOGS := build/signoff_logs
+signoff_streams = @mkdir -p $(SIGNOFF_LOGS); status=0; \
+	$(SIGNOFF) run $(CONFIG) > $(SIGNOFF_LOGS)/roustat.log 2>&1 & converter=$$!; \
+	for config in $(filter-out $(CONFIG),$(1)); do \
+		$(SIGNOFF) run -j 1 $$config > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; \
+	wait $$converter || status=1; \
+	for config in $(1); do cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; done; \
+	exit $$status
 SEQ_VVP := build/rtl/roustat_seq.vvp
 
-.PHONY: all rtl gds layout typ test tcltest signoff seq-reset crossings power-netlist dac-merged bias-merged model sweep frame1024 clean
+.PHONY: all rtl gds layout typ test tcltest signoff seq-reset crossings pm-methods power-netlist dac-merged bias-merged core core-merged coupling model sweep frame1024 clean
 
 all: rtl
 
@@ -39,6 +52,8 @@ build/layout/%.gds: layout/%.tcl
 $(GDS): | build/layout
 
 build/layout/dac.gds build/layout/bias.gds build/layout/comparator.gds: layout/draw.tcl
+
+build/layout/comparator.gds build/layout/roustat_core.gds: layout/check.tcl
 
 build/layout:
 	mkdir -p $@
@@ -68,9 +83,45 @@ $(BIAS_MERGED): build/layout/bias.gds circuits/bias.spice signoff/bias.toml scri
 
 MERGED := $(DAC_MERGED) $(BIAS_MERGED)
 
+# ANALOG CORE AS ONE MACRO
+# The macro's script reads the five blocks' GDS and writes the macro's GDS and LEF.
+# Its merged netlist is made as the DAC's is, from Magic's flat netlist of the whole core.
+CORE_GDS    := build/layout/roustat_core.gds
+CORE_LEF    := build/layout/roustat_core.lef
+CORE_FLAT   := build/extracted/roustat_core.spice
+CORE_MERGED := build/extracted/roustat_core_merged.spice
+CORE_SCHEMATICS := circuits/roustat_core.spice $(DRAWN:%=circuits/%.spice)
+
+core: $(CORE_GDS) $(CORE_LEF)
+
+$(CORE_GDS): $(GDS) | build/layout
+
+$(CORE_LEF): $(CORE_GDS)
+	@test -s $@ -a ! $@ -ot $< || (echo "layout/roustat_core.tcl wrote no $@" >&2; exit 1)
+
+core-merged: $(CORE_MERGED)
+
+$(CORE_FLAT): $(CORE_GDS) $(CORE_SCHEMATICS) signoff/roustat_core.toml
+	$(SIGNOFF) extract -D roustat_core_extracted= --out build/extracted/roustat_core_log signoff/roustat_core.toml roustat_core
+
+$(CORE_MERGED): $(CORE_FLAT) scripts/merge_extracted.tcl
+	tclsh scripts/merge_extracted.tcl $(CORE_FLAT) $@ vdd vss
+
+# Every deck that includes roustat_core simulates the macro, so the macro joins the merged netlists.
+MERGED += $(CORE_MERGED) $(CORE_LEF)
+
+# Capacitance from every drive net to WE, VOUT and the DAC's common nodes, from the flat
+# extraction, and the macro's plot for the datasheet
+coupling: $(CORE_FLAT) scripts/coupling.tcl
+	tclsh scripts/coupling.tcl $(CORE_FLAT) > build/extracted/coupling.md
+	mv build/extracted/coupling.md doc/coupling.md
+
+doc/plots/roustat_core.png: $(CORE_GDS) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $(CORE_GDS) $@
+
 # DRC, LVS, extraction and each drawn block's own row
 layout: gds rtl $(MERGED)
-	$(call signoff_each,$(DRAWN:%=signoff/%.toml))
+	$(call signoff_each,$(DRAWN:%=signoff/%.toml) signoff/roustat_core.toml)
 
 # TYPICAL CONVERSION
 typ: rtl gds $(MERGED)
@@ -87,6 +138,23 @@ crossings: rtl gds $(MERGED)
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
 	$(SIGNOFF) sim benches/crossings.toml conv9 --corner ss_cold,ff_hot --at conv_reltol=1e-4 --out build/reltol
 	tclsh scripts/crossings_table.tcl build/crossings build/reltol > doc/crossings.md
+
+# PHASE MARGIN METHODS
+# The leaves' Middlebrook loop gain beside the macro's closed-loop method, at the three
+# corners, for doc/pm_methods.md. About a minute on two cores.
+PM_METHODS_OUT     := build/pm_methods
+PM_METHODS_CORNERS := tt,ss_cold,ff_hot
+
+pm-methods: gds $(MERGED)
+	@mkdir -p $(PM_METHODS_OUT)
+	@commit=$$(git rev-parse --short HEAD); \
+	if [ -n "$$(git --no-optional-locks status --porcelain --untracked-files=no | head -1)" ]; then \
+		echo "at commit $$commit with uncommitted changes"; else echo "at commit $$commit"; fi \
+		> $(PM_METHODS_OUT)/commit.txt
+	$(SIGNOFF) sim benches/pm_methods.toml pm pm_vref --corner $(PM_METHODS_CORNERS) \
+		-j 2 --out $(PM_METHODS_OUT)/sim
+	tclsh scripts/pm_methods.tcl $(PM_METHODS_OUT)/sim "$$(cat $(PM_METHODS_OUT)/commit.txt)" \
+		doc/pm_methods.md $(PM_METHODS_CORNERS)
 
 # 1,024-CYCLE FRAMES
 # The 10-bit code's frame on the extracted core at ff_hot, at +9 nA and at -9 nA, side by
@@ -247,12 +315,12 @@ tcltest:
 	tclsh tests/all.tcl
 
 signoff: rtl gds power-netlist $(MERGED)
-	$(call signoff_each,$(CONFIGS))
+	$(call signoff_streams,$(CONFIGS))
 
 test: tcltest rtl gds power-netlist $(MERGED)
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
-	$(call signoff_each,$(CONFIGS))
+	$(call signoff_streams,$(CONFIGS))
 
 clean:
 	rm -rf build

@@ -31,17 +31,4 @@ xbuf_comp q vss vss vdd vdd comp sky130_fd_sc_hd__buf_2
 * release, so that the OTA wakes with the clock stopped.
 xbuf_pd pd vss vss vdd vdd pd_drv sky130_fd_sc_hd__buf_2
 
-* WIRE ESTIMATES
-cw_vout vout vss 10f
-cw_we we vss 10f
-cw_ib_ota ib_ota vss 5f
-cw_ib_dac ib_dac vss 5f
-cw_q q vss 2f
-cw_phi1 phi1_drv vss 5f
-cw_rst rst_drv vss 5f
-cw_rstb rstb_drv vss 5f
-cw_src src_drv vss 5f
-cw_snk snk_drv vss 5f
-cw_pd pd_drv vss 5f
-
 .ends roustat_core

@@ -354,46 +354,60 @@ design from another folder found X7.
      - Each half's reference comes from an operating point of the same deck at full supply, a
        half settles only within 0.1 % of it, and a half that drifts by more than 0.02 % over
        20 ms to 25 ms fails.
-     - Not built yet. It comes with the macro, with a short deck that feeds the slow tail to the
-       settling arithmetic and must fail.
+     - The startup row and the project row startup_drift, on one settling fragment
+       (benches/include/startup_settling.spice) that the bench and tests/cases/startup_tail.sp
+       both include. tests/startup.test runs the slow tail, which reads settle_ms = 24.99 and
+       src_drift_pct = 0.0359, and fails the case unless it does.
    * - X2
      - A planted SRC line along WE puts equal and opposite charge on WE at its two edges, so no
        corner would catch it.
      - blocker
      - The macro's fault draws SRC across the DAC's pcom strap, whose kick drains into WE on one
        edge and into DUMP on the other.
-     - Not built yet. It comes with the macro (its faults check at all three corners).
+     - Fault core_src_over_pcom of the roustat_core configuration (a patch to
+       layout/roustat_core.tcl, whose build remakes the macro and its merged netlist). On the
+       faulty copy the steering bench read q_fc = 0.410 / 0.401 / 0.406 fC at tt / ss_cold /
+       ff_hot against the row's 0.2 fC, and `signoff run signoff/roustat_core.toml --only
+       faults` passed it.
    * - X3
      - The loop break of pm between WE and the OTA's inverting input cannot be placed in the
        macro's flat extraction.
      - blocker
      - The macro's pm drives the vref pin and reads T = H / (1 - H) with H = v(we) / v(vref),
        first compared with the Middlebrook figure on the leaves within 2 degrees.
-     - Not built yet. It comes with the macro.
+     - The phase_margin row of roustat_core (benches/core_pm.sp). doc/pm_methods.md, from
+       `make pm-methods`, gives both methods on the leaves at every corner: the closed-loop
+       figure reads 1.33 to 1.46 degrees above the Middlebrook one.
    * - X4
      - scripts/merge_extracted.tcl reads a MIM line as a transistor and stops.
      - major
      - Two-terminal kit devices pass through, and dummy MIM units on one supply are dropped.
-     - Not built yet. It comes with the macro, with a tcltest case of MIM lines.
+     - tests/merge_extracted.test, cases mim-1 to mim-4 (tests/cases/merge/mim*.spice). The
+       macro's flat netlist merges from 1,100 devices to 371, with 14 of its 15 MIM units kept.
    * - X5
      - Listing roustat_core would give it conv5 as its bench without naming it there, and the
        model's charge per transition would still come from the DAC alone.
      - major
      - Every command bench that instantiates the macro names it, the rows that need a meter
        keep the leaves, and the model takes its charge from the macro's steering bench.
-     - Not built yet. It comes with the macro.
+     - signoff/roustat.toml lists roustat_core with its layout and merged extraction, and
+       conv5, inl and model_params name it. The characterisation's steering deck is the macro's
+       steering bench (doc/model.md, Netlists). The datasheet's results table names each row's
+       netlist.
    * - X6
      - Folding the DAC and the bias to fit the box would redraw signed-off arrays that the box
        does not need folded.
      - minor
      - The blocks are placed as drawn, and an array is folded only if the measured box misses
        1.3 times the blocks' sum.
-     - Not built yet. It comes with the macro (its area in the datasheet).
+     - The macro's box is 941.0 x 197.0 um (185,377 um2) against 146,337 um2 of blocks, 1.27
+       times their sum, with nothing folded (datasheet, The analog core as one macro).
    * - X7
      - scripts/model.tcl wrote the absolute path of the sequencer's .vvp into d_cosim's
        sim_args, and ngspice lowercased it, so conv5 failed in a checkout whose path holds a
        capital letter.
      - major
      - The command benches reference the sequencer as the plain decks do.
-     - Not built yet. It comes with the macro, with a short d_cosim deck run from a folder with
-       capital letters.
+     - tests/cosim_path.test, which runs the sequencer under d_cosim from folders named with
+       capitals through the product's deck writer and fails unless SRC and SNK toggle, and conv5
+       met once from /tmp/CapsCheck/Roustat (doc/failures/cosim-path-case.md).

@@ -439,16 +439,8 @@ port_label clk metal2 $x_port [level $c34 set] 5
 port_label q metal2 -$x_port [level $c34 q] 6
 
 # CHECK AND WRITE
-select top cell
-drc check
-drc catchup
-puts "DRC [drc list count total]"
-foreach {why boxes} [drc listall why] {
-    foreach area $boxes {
-        puts "DRC $why at [lmap value $area {format %.3f [expr {$value * 0.005}]}]"
-    }
-}
-puts "BBOX [lmap value [box values] {format %.3f [expr {$value * 0.005}]}]"
+source [file join $root layout check.tcl]
+report_drc
 save comparator
 cd $root
 gds write build/layout/comparator.gds

@@ -16,7 +16,8 @@ namespace eval characterise {
 
     # Figures that each deck must print
     variable expected {
-        dac {i_src_na i_snk_na g_src_ps g_snk_ps q_to_src_fc q_to_snk_fc}
+        dac {i_src_na i_snk_na g_src_ps g_snk_ps}
+        steering {q_to_src_fc q_to_snk_fc}
         ota {ota_offset_mv dc_gain_db gm_us vout_low_v vout_high_v}
         integrator {cint_pf leak_low_fa leak_mid_fa leak_high_fa reset_charge_fc}
         comparator {comparator_offset_mv}
@@ -133,10 +134,8 @@ vdump dump vref 0
 xdac vdda 0 ib_dac we dump src snk dac
 
 * STEERING
-* DC values set the state of the operating points. The transient turns the DAC to
-* the source at 5 us and back to the sink at 15 us.
-vsrcin srcin 0 dc 0 pwl(0 0 5u 0 5.001u {vdd} 15u {vdd} 15.001u 0)
-vsnkin snkin 0 dc 0 pwl(0 {vdd} 5u {vdd} 5.001u 0 15u 0 15.001u {vdd})
+vsrcin srcin 0 dc 0
+vsnkin snkin 0 dc 0
 xbufsrc srcin 0 0 vdd vdd src sky130_fd_sc_hd__buf_2
 xbufsnk snkin 0 0 vdd vdd snk sky130_fd_sc_hd__buf_2
 
@@ -164,26 +163,26 @@ echo "i_snk_na = $&i_snk_na"
 dc vwe -0.01 0.01 0.02
 let g_snk_ps = (i(vwe)[0] - i(vwe)[1]) / 0.02 * 1e12
 echo "g_snk_ps = $&g_snk_ps"
-
-* CHARGE PER TRANSITION
-* Each window runs from 1 us before an edge to 4 us after it, less the charge that
-* the settled currents at the window's ends would carry.
-option reltol=1e-5 method=gear
-tran 5n 19u
-meas tran q1 integ i(vwe) from=4u to=9u
-meas tran before1 find i(vwe) at=4u
-meas tran after1 find i(vwe) at=9u
-meas tran q2 integ i(vwe) from=14u to=19u
-meas tran before2 find i(vwe) at=14u
-meas tran after2 find i(vwe) at=19u
-let q_to_src_fc = (q1 - before1 * 1e-6 - after1 * 4e-6) * 1e15
-let q_to_snk_fc = (q2 - before2 * 1e-6 - after2 * 4e-6) * 1e15
-echo "q_to_src_fc = $&q_to_src_fc"
-echo "q_to_snk_fc = $&q_to_snk_fc"
 .endc
 .end
 }
-    return [string map [list @HEAD@ [head {Characterisation: DAC halves, their slope against WE and the steering charge}]] $text]
+    return [string map [list @HEAD@ [head {Characterisation: DAC halves and their slope against WE}]] $text]
+}
+
+# The net charge per transition comes from the macro's steering bench itself, so that the
+# charge that the top-level wiring couples into WE reaches the model. Its title line and
+# its include of the core's schematic give way to the corner's header and netlist.
+proc characterise::steering_deck {} {
+    set path [file join [file dirname [file dirname [file normalize [info script]]]] benches core_steering.sp]
+    set handle [open $path r]
+    set lines [lrange [split [read $handle] "\n"] 1 end]
+    close $handle
+    set kept [list [head {Characterisation: net charge per DAC transition at WE on the analog core}]]
+    foreach line $lines {
+        if {[regexp {^\.include\s+\$ROOT/} $line]} continue
+        lappend kept $line
+    }
+    return [join $kept "\n"]
 }
 
 proc characterise::ota_deck {} {
@@ -497,7 +496,7 @@ proc characterise::run_all {} {
     global env
     spiceinit $env(SIGNOFF_DIR)
     set figures [dict create]
-    foreach name {dac ota integrator comparator} {
+    foreach name {dac steering ota integrator comparator} {
         set figures [dict merge $figures [run_deck $name [${name}_deck]]]
     }
     check_sane $figures

@@ -56,7 +56,16 @@ set header ""
 set ending ""
 set devices {}
 set capacitors {}
+set passives {}
 set required {w l ad as pd ps}
+
+# TWO-TERMINAL KIT DEVICES
+# The MIM capacitors and the diodes pass through as drawn. Each model names the parameters
+# it takes and, after them, those it needs.
+set twoterminal {
+    {^sky130_fd_pr__cap_mim_m3_[12]$} {w l m mult} {w l}
+    {^sky130_fd_pr__diode_\w+$} {area pj m mult} {area}
+}
 foreach entry $lines {
     lassign $entry count line
     set tokens [regexp -all -inline {\S+} $line]
@@ -90,6 +99,36 @@ foreach entry $lines {
 
     switch -regexp -- $first {
         {^x} {
+            set keys ""
+            foreach {pattern allowed needed} $twoterminal {
+                if {[regexp $pattern [lindex $tokens 3]]} {
+                    set keys $allowed
+                    set wanted $needed
+                }
+            }
+            if {$keys ne ""} {
+                lassign $tokens name plus minus model
+                if {[string first = $plus] >= 0 || [string first = $minus] >= 0} {
+                    fail "line $count: a two-terminal device needs two nets: $line"
+                }
+                set seen {}
+                foreach pair [lrange $tokens 4 end] {
+                    if {![regexp {^(\w+)=(\S+)$} $pair -> key value]
+                            || [set key [string tolower $key]] ni $keys
+                            || $key in $seen
+                            || [spice_number $value] eq ""} {
+                        fail "line $count: parameter '$pair' not understood: $line"
+                    }
+                    lappend seen $key
+                }
+                foreach key $wanted {
+                    if {$key ni $seen} {
+                        fail "line $count: no $key given: $line"
+                    }
+                }
+                lappend passives [list $plus $minus $line]
+                continue
+            }
             if {[llength $tokens] < 6} {
                 fail "line $count: too few fields for a transistor: $line"
             }
@@ -160,6 +199,19 @@ foreach device $devices {
     lappend kept $device
 }
 
+# A MIM unit or diode with both terminals on one supply net is a dummy. One between two
+# supplies is a decoupling capacitor and stays, as does one shorted on a signal net.
+set passed {}
+set shorted 0
+foreach passive $passives {
+    lassign $passive plus minus line
+    if {$plus eq $minus && $plus in $supplies} {
+        incr shorted
+        continue
+    }
+    lappend passed $line
+}
+
 # PARALLEL FINGERS
 # Drain and source may be written either way round, so the key takes them in order of
 # name and a finger written the other way gives its drain area to the group's source.
@@ -212,7 +264,9 @@ set result [list \
     "* Merged $merged parallel fingers into $multiple\
 devices with m and mult. [dict size $groups] of [llength $devices] devices remain,\
 with all [llength $capacitors] capacitors." \
-    {*}$comments $header {*}$body {*}$capacitors $ending]
+    "* Kept [llength $passed] of [llength $passives] two-terminal kit devices as drawn,\
+dropping $shorted with both terminals on one supply." \
+    {*}$comments $header {*}$body {*}$passed {*}$capacitors $ending]
 
 set temporary $output.tmp
 if {[catch {

@@ -205,17 +205,15 @@ proc model::conv5_bench {arguments} {
 }
 
 # TRANSISTOR CONVERSION
-# The conversion deck with its $ROOT includes written out, run on the corner's header
-# and netlist, then read by the same post-processing as the plain deck.
+# The conversion deck written out for the corner's header and netlist, run in SIGNOFF_DIR,
+# then read by the same post-processing as the plain deck.
 proc model::transistor_conversion {dir currents_na} {
     global env
     variable root
     characterise::spiceinit $dir
-    set text [expand_includes [file join $root benches conv5.sp]]
-    set lines [split $text "\n"]
-    set deck [join [concat [lrange $lines 0 0] \
-        [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"] \
-        [lrange $lines 1 end]] "\n"]
+    set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set deck [conversion_deck [file join $root benches conv5.sp] $dir \
+        [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $cells]]
     set output [characterise::ngspice $dir conv5 $deck conversion]
     foreach line [split $output "\n"] {
         if {[regexp {^core_power_uw = (\S+)$} $line -> power]} {
@@ -235,19 +233,70 @@ proc model::transistor_conversion {dir currents_na} {
     return $codes
 }
 
-proc model::expand_includes {path} {
+# DECK WRITER
+# SOURCE with its $ROOT includes written out from CHECKOUT (the project by default) and
+# INCLUDES after the title, for a run in DIR. ngspice lowercases the path in d_cosim's
+# sim_args, so in a checkout whose path holds a capital letter Icarus finds no file and
+# the sequencer never runs. Each file named there is copied into DIR under a lowercase
+# name and named relative to the run, as signoff does for plain decks.
+proc model::conversion_deck {source dir includes {checkout ""}} {
+    variable root
+    if {$checkout eq ""} {
+        set checkout $root
+    }
+    set lines [split [expand_includes $source $checkout] "\n"]
+    set here [file normalize $dir]
+    set include_lines {}
+    foreach path $includes {
+        if {[file dirname [file normalize $path]] eq $here} {
+            set path [file tail $path]
+        }
+        lappend include_lines ".include $path"
+    }
+    set lines [concat [lrange $lines 0 0] $include_lines [lrange $lines 1 end]]
+    return [join [lmap line $lines {local_cosim_files $line $dir}] "\n"]
+}
+
+proc model::local_cosim_files {line dir} {
+    if {![regexp -nocase {^\.model\s.*\yd_cosim\y} $line]} {
+        return $line
+    }
+    if {![regexp -nocase {^(.*sim_args\s*=\s*\[\s*")([^"]+)(".*)$} $line -> head path tail]} {
+        error "d_cosim model without a file in sim_args: $line"
+    }
+    if {[file pathtype $path] ne "absolute"} {
+        return $line
+    }
+    if {![file readable $path]} {
+        error "d_cosim file $path is missing (make rtl)"
+    }
+    set name [string tolower [file tail $path]]
+    file copy -force $path [file join $dir $name]
+    return "$head./$name$tail"
+}
+
+proc model::expand_includes {path {checkout ""}} {
     global env
     variable root
+    if {$checkout eq ""} {
+        set checkout $root
+    }
     set handle [open $path r]
     set text [read $handle]
     close $handle
     set lines {}
     foreach line [split [string trimright $text "\n"] "\n"] {
-        if {[regexp {^\.include\s+\$ROOT/(\S+)} $line -> relative]} {
-            lappend lines [expand_includes [file join $root $relative]]
+        # The corner's netlist holds every cell of the bench, extracted where it is drawn,
+        # so the deck's own copy of a cell's schematic is left out, as signoff does.
+        if {[regexp {^\.include\s+\$ROOT/circuits/\S+} $line]} {
+            lappend lines "* $line: from the corner's netlist"
             continue
         }
-        lappend lines [string map [list {$ROOT} $root {$PDK_ROOT} $env(PDK_ROOT)] $line]
+        if {[regexp {^\.include\s+\$ROOT/(\S+)} $line -> relative]} {
+            lappend lines [expand_includes [file join $checkout $relative] $checkout]
+            continue
+        }
+        lappend lines [string map [list {$ROOT} $checkout {$PDK_ROOT} $env(PDK_ROOT)] $line]
     }
     return [join $lines "\n"]
 }

@@ -10,9 +10,11 @@ proc ::tcltest::cleanupTestsHook {} {
     }
 }
 array set ::totals {Total 0 Passed 0 Failed 0 Skipped 0}
-runAllTests
+
+# A file that stops with an error outside its tests counts in no total, so it fails here.
+set file_errors [runAllTests]
 
 puts "$::totals(Passed) passed, $::totals(Failed) failed"
-if {$::totals(Failed) > 0 || $::totals(Total) == 0 || $::totals(Skipped) > 0} {
+if {$file_errors || $::totals(Failed) > 0 || $::totals(Total) == 0 || $::totals(Skipped) > 0} {
     exit 1
 }

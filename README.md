@@ -113,7 +113,7 @@ CPU-minutes (doc/ci_time.md). Only `SIGNOFF PASS` is signed off.
 Two commands do all the set-up and work on a fresh machine of this kind:
 
 ```
-make typ     # one 256-cycle conversion at +5 nA, tt corner, on the extracted core; prints the code and the ideal 192
+make typ     # one 256-cycle conversion at +5 nA, tt corner, on the macro's extraction; prints the code and the ideal 192
 make test    # the Tcl tests, the layouts, the sequencer's netlist, then signoff run on every configuration in signoff/; what CI runs
 ```
 
@@ -121,17 +121,18 @@ Other targets, with their run times on this 8-core machine:
 
 | Target | What it does | Time |
 |---|---|---|
-| `make layout` | draws the OTA, the DAC, Cint, the comparator and the bias mirror with Magic (build/layout/), merges the DAC's and the bias's extractions, and runs signoff on their five configurations: DRC, LVS, extraction and each block's own row | about 5 minutes |
+| `make layout` | draws the OTA, the DAC, Cint, the comparator and the bias mirror with Magic (build/layout/), then the analog core as one macro with its LEF, merges the DAC's, the bias's and the macro's extractions, and runs signoff on the six configurations: DRC, LVS, extraction, LEF and each one's own rows | about 15 minutes (not timed whole) |
+| `make coupling`, `make pm-methods` | the macro's drive-net coupling table (doc/coupling.md); both phase-margin methods on the leaves at three corners (doc/pm_methods.md) | seconds; 51 s on two cores |
 | `make model` | characterises the blocks at tt through `signoff sim` and prints the real-number model's 1,024-, 256- and 64-cycle codes at seven currents from -10.5 nA to +10.5 nA, and the ones of 200 free-running decisions | about 1.5 minutes (not timed again with the modes) |
 | `make sweep` | the model's code against current at tt, ss_cold and ff_hot over +-10.5 nA in eighth-LSB steps, with the characterisation at each corner, the 64- and 256-cycle codes and the free-running density at tt, and the modes bench at tt when its run is missing; writes doc/sweep.md and the plots inl.png, sweep.png and density.png | 6 min 20 s with matplotlib's install and the modes bench's run already made; the modes bench adds about 7 minutes |
 | `make crossings` | every block bench, the short whole-circuit benches and startup at four crossings of supply, temperature and passives, then conv9 at reltol 1e-4; writes doc/crossings.md | 42 min 54 s, beside make frame1024 |
 | `make frame1024` | 1,024-cycle frames at +9 nA and -9 nA on the extracted core at ff_hot with the characterisation of that corner, then the model at the same currents with the characterised and the nominal parameters; writes doc/frame1024.md | 28 min 53 s, beside make crossings |
 | `make seq`, `make flow` | the sequencer's Verilator testbench with the Icarus reset test, and its OpenROAD flow | 16 s, 136 s |
-| `make gds`, `make dac-merged`, `make bias-merged`, `make power-netlist` | the five layouts, the merged DAC and bias netlists, the sequencer's gate netlist as kit subcircuits | seconds each |
+| `make gds`, `make core`, `make dac-merged`, `make bias-merged`, `make core-merged`, `make power-netlist` | the five layouts, the macro's GDS and LEF (147 s of Magic), the merged DAC, bias and macro netlists, the sequencer's gate netlist as kit subcircuits | seconds each, except the macro |
 
 `make test` took 93 min 7 s (171 CPU-minutes) at commit 47a0f25, with the modes' benches, in a clean clone pinned to two cores (doc/ci_time.md, with every
-bench's CPU minutes). `make typ` simulates one frame of the fully extracted core and took 8 min 30 s
-beside other runs. CI runs `.ci/run`, which installs the Debian packages it uses (make, tcl), checks
+bench's CPU minutes). `make typ` simulates one frame on the macro's merged extraction and took 6.5 CPU-minutes
+(387 s, `signoff sim` of typ at tt with the macro listed, beside other runs). CI runs `.ci/run`, which installs the Debian packages it uses (make, tcl), checks
 the tools of the image and then calls `make test`.
 
 The project needs these tools, which the machine image provides:
@@ -154,13 +155,13 @@ The project needs these tools, which the machine image provides:
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block (ota, cint, dac, comparator, bias) and roustat_core.spice, which wires them with kit cells at the logic boundary |
-| layout/ | one Magic Tcl script a drawn block (ota, dac, cint, comparator, bias) |
+| layout/ | one Magic Tcl script a drawn block (ota, dac, cint, comparator, bias), roustat_core.tcl for the analog core as one macro with its LEF, and draw.tcl with the shared drawing helpers |
 | rtl/ | roustat_seq.sv, the sequencer |
 | model/ | the real-number model, its nominal parameters and its conversion testbench |
 | flow/ | the sequencer's OpenROAD configuration, SDC and run script |
 | benches/ | ngspice decks for the specification's rows, blocks/ for block characterisation, seq/ for the sequencer's Verilator testbench and Icarus reset test, crossings.toml for the crossings, frame1024.toml for the 1,024-cycle frames |
-| scripts/ | Tcl code extraction, characterisation, INL, the model's runs and the frame1024 record, the merge of the extracted DAC and bias, the gate netlist conversion, the crossings table, the plot scripts |
-| signoff/ | roustat.toml (the whole converter), ota.toml, dac.toml, cint.toml, comparator.toml and bias.toml (the drawn blocks), the copied limits and the pending list |
+| scripts/ | Tcl code extraction, characterisation, INL, the model's runs and the frame1024 record, the merge of the extracted DAC, bias and macro, the macro's coupling table, the phase-margin method comparison, the gate netlist conversion, the crossings table, the plot scripts |
+| signoff/ | roustat.toml (the whole converter), roustat_core.toml (the analog core as one macro), ota.toml, dac.toml, cint.toml, comparator.toml and bias.toml (the drawn blocks), the copied limits and the pending list |
 | tests/ | tcltest files, cases/ with their inputs, faults/ with the planted faults |
 | doc/ | datasheet, design review table, model and sequencer notes, sweep, crossings, frame1024, CI time, failure notes, plots |
 
@@ -183,5 +184,7 @@ sequencer's testbench. The crossings were run on the fully extracted core. The t
 (conversion length, free-running bitstream and power-down) are built: the sequencer and its bench,
 power-down in the bias block with its redrawn layout, the wake bench at every corner, the modes
 bench at tt, a power-down window in the power bench, and the model's lengths and free-running
-mode. The analog core is not yet drawn as one macro; its configuration is the one row of
-`signoff/pending`.
+mode. The analog core is drawn as one macro
+(layout/roustat_core.tcl, 185,377 um2 with its LEF), signed off in its own configuration with its
+phase margin, its steering charge and a planted layout fault, and every whole-circuit deck that
+includes roustat_core simulates its merged extraction. `signoff/pending` is empty.

@@ -4,6 +4,89 @@ CI runs `.ci/run` on machines of 2 cores as well as 8, with a limit of 120 minut
 run within 90 minutes on 2 cores, and the drawn core within 80, so that the modes' benches (about 10
 CPU-minutes) still fit. Every figure below names the run that made it.
 
+## The analog core as one macro
+
+The whole-circuit decks that include roustat_core now simulate the macro's merged extraction (385
+devices with 1,329 wiring capacitors) in place of the five leaves (the OTA unmerged at 156 devices).
+Before the switch we timed a 300 us slice of typ both ways, side by side on two cores of this machine
+(`signoff sim CONFIG typ --corner tt --at tstop=300u`, one on core 6 and one on core 7, in the
+working tree before the macro's commit):
+
+| Netlist | User CPU of the slice, .lib load included |
+|---|---|
+| Leaves, signoff/roustat.toml before the switch | 80.1 s |
+| Macro, the same with roustat_core listed | 72.9 s |
+
+Whole runs on the macro, each with `signoff sim` in the same working tree, beside other runs:
+
+| Run | CPU minutes | On the leaves (run of cca7477) |
+|---|---|---|
+| typ at tt (`make typ`) | 6.5 | |
+| conv5 at tt | 14.2 | 17.5 |
+| conv9 at ss_cold / ff_hot, four runs on four cores | 11.8 / 11.6 | 15.7 (longest) |
+| model_params at tt | 1.9 | |
+| inl at ff_hot | 2.7 | 1.7 |
+
+In the same four-run comparison conv9 at conv_reltol = 2e-3 took 10.1 / 10.0 CPU-minutes and gave
+the same codes (13 and 243 at both corners), with VOUT at the frame's end within 0.2 mV and the
+conversion power within 0.35 %. We keep 1e-3, the tolerance that the crossings compare with 1e-4.
+
+CPU minutes of the new work, each run once with `signoff sim` or `signoff run` before the macro's
+commit:
+
+| Work | CPU minutes |
+|---|---|
+| Macro's GDS and LEF from Magic | 2.4 |
+| Macro's extraction and merge | 0.4 |
+| Macro's DRC, LVS, extraction and LEF check in one `signoff run` | 2.1 |
+| Macro's pm bench, a corner | 0.1, with 0.3 of signoff around it |
+| Macro's steering bench, a corner | 0.5, with 0.3 of signoff around it |
+| Macro's fault: remade macro and merged netlist, then steering at three corners | 5.6 (338 s wall with -j 2) |
+| Comparator's mismatch row, 30 samples at tt | 3.6 |
+| Startup bench at tt with its operating point | 1.4 |
+| The bias fault's build now remakes the macro as well | about 2.8 more |
+
+`make test` runs the whole converter's configuration beside the other six, which follow one another
+on one job, so that their serial checks and the macro's fault fill the cores that the converter's
+long runs leave free.
+
+## Clean-clone run of the fixed modes
+Commit cca7477 (the modes with the sequencer bench's fault count and the power bench's switches),
+in a clean clone under /tmp/ci11b with a copy of the shared documents beside it, an empty HOME and
+CI=true, pinned with `taskset -c 0,1` and timed with `/usr/bin/time -v`:
+
+| Figure | Value |
+|---|---|
+| Wall time of `.ci/run` | 90 min 37 s, 37 s over the 90 minutes we hold it to |
+| User CPU time | 10,026 s (167.1 CPU-minutes), 187 % of one core |
+| Largest resident set | 2.48 GB |
+| Verdicts | SIGNOFF PASS on roustat (23 of 23 rows, 5 of 5 faults caught), ota, cint, dac, comparator and bias |
+| Groups as `signoff run` printed them | roustat spec 4,604 s, roustat faults 291 s; ota 28 s, cint 199 s, dac 121 s, comparator 99 s, bias 14 s of spec |
+
+CPU minutes of the longest benches of that run, from the first to the last file of each run folder
+(the copied sequencer excluded):
+
+| Bench | Runs | Longest run (min) | CPU minutes |
+|---|---|---|---|
+| conv5 | 3 | 18.0 | 52.3 |
+| conv9 | 3 | 15.7 | 46.9 |
+| power | 1 | 16.4 | 16.4 |
+| mismatch | 90 | 0.2 | 12.1 |
+| modes | 1 | 9.4 | 9.4 |
+| startup | 3 | 2.2 | 4.0 |
+| fault bias_dac_mirror_source | 1 | 3.8 | 3.8 |
+| integrator_swing (cint) | 3 | 1.9 | 3.6 |
+| inl | 2 | 1.7 | 3.3 |
+| flow | 1 | 3.0 | 3.0 |
+
+The runs sum to 159.5 CPU-minutes. One core sat idle for about 10 minutes in all: from the end of the
+power bench to the end of the modes bench (2.9 minutes), under the bias fault, which ran alone (3.8
+minutes), and in the block configurations, which run one after the other at the end.
+
+An earlier try of the same commit, in a clone under /tmp/ciX, was stopped by us after 26 minutes.
+Its path held a capital letter, so conv5 could not open the sequencer and waited with no CPU
+(doc/failures/cosim-path-case.md).
+
 ## Clean-clone run with the modes
 
 Commit 47a0f25 (the modes), in a clean clone with a copy of the shared documents beside it, an empty
@@ -37,8 +120,7 @@ block's power-down devices or the machine's spread take it. The power bench star
 wake-up hold empty through initial conditions, which doubled the cost of each time point; switches
 in their place (after this run) took the whole bench from 28.3 to 14.9 CPU-minutes when run alone
 (`signoff sim signoff/roustat.toml power --corner tt`, same figures), which takes about 6.5 minutes
-off a pinned run. The fault fix adds four short seq runs. No pinned run of the fixed tree has been
-made yet.
+off a pinned run. The fault fix adds four short seq runs. The pinned run of the fixed tree is the one above.
 
 ## Pinned clean-clone run
 

@@ -14,9 +14,11 @@ LSB of the 1024-cycle code is 19.53 pA, and one count of a 256-cycle code is 78 
 20 nA full scale).
 
 Every analog block (the OTA, the DAC, the integrating capacitor with its reset, the comparator and
-the bias mirror) is drawn in Magic from the kit's device generators. Every whole-circuit figure in
-the results below simulates their extracted netlists, with the kit's logic cells at the boundary as
-schematics (transistors with junction areas). The extractions of the DAC (743 devices) and the bias
+the bias mirror) is drawn in Magic from the kit's device generators, and the analog core is drawn
+as one macro that places them with the kit's logic cells of the boundary (see The analog core as one
+macro). The whole-circuit decks that include roustat_core simulate the macro's merged extraction,
+and the decks that need a meter between the DAC and WE simulate the five blocks' own extractions
+with ideal wires between them. The results table names the netlist of every row. The extractions of the DAC (743 devices) and the bias
 mirror (122 devices) keep every drawn finger and dummy, and `make dac-merged` and `make bias-merged`
 drop the dummies whose every terminal is on a supply and join parallel fingers with m and mult
 before simulation. That leaves the schematics' 248 and 42 devices with every extracted capacitor.
@@ -141,9 +143,16 @@ while vcp sits near VDD, and is off once the loop runs. It draws nothing from th
 
 The startup bench ramps the supply from 0 V in 10 us with the bench reference applied and no
 clock, holds the reset closed and steers the source half to WE and the sink half to DUMP, each on
-its own meter. It prints the time after the ramp until each half is within 0.1 % of its current
-after 20 ms and WE within 1 mV of VREF. A half whose final current is not within 1 % of 10 nA
-counts as never settled.
+its own meter. Before the transient an operating point of the same deck at full supply gives each
+half's reference. The bench prints the time after the ramp until each half is within 0.1 % of its
+reference and WE within 1 mV of VREF. A half whose reference is not within 1 % of 10 nA, or whose
+current spreads by more than 0.02 % of its reference over 20 ms to 25 ms, counts as never settled,
+and the spread is a row of its own (startup_drift). Both decks that use this arithmetic include one
+fragment, benches/include/startup_settling.spice. Fed a source half of 10 nA (1 - 0.009 exp(-t / 100
+ms)), the arithmetic reads settle_ms = 24.99 and a spread of 0.036 % (tests/startup.test); the
+arithmetic used before read 9.55 ms for the same tail. At tt the bench read references of 9.9986
+and 9.9952 nA, a spread of 3.4e-7 %, and 1.76 ms (`signoff sim signoff/roustat.toml startup
+--corner tt`, 1.4 CPU-minutes, before the macro's commit).
 
 | Corner | Start-up time (ms) | Run |
 |---|---|---|
@@ -171,31 +180,31 @@ characterised at each corner from the same netlists. The mismatch rows give the 
 fixed-seed samples at each corner. The noise is an estimate from .noise with the DAC held in each
 state, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-| Figure | Limit | tt | ss_cold | ff_hot | From |
+| Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Codes at +5 nA / -5 nA, 256 cycles (ideal 192 / 64) | +-6 counts | 192 / 64 | 191 / 64 | 192 / 64 | transistors, extracted core |
-| Codes at +9 nA / -9 nA, 256 cycles (ideal 243.2 / 12.8) | | 243 / 13 | 243 / 13 | 243 / 13 | transistors, extracted core |
-| Gain error (%FS) | +-2 | -0.17 | -0.17 | -0.17 | transistors, extracted core |
-| Offset error (%FS) | +-2 | 0.00 | 0.00 | 0.00 | transistors, extracted core |
-| Input current noise, 0.1 Hz to 100 Hz, source / sink half on WE (pA rms) | 10 (stretch 4) | 0.43 / 0.53 | 0.42 / 0.52 | 0.44 / 0.54 | transistors, extracted core |
-| Electrode potential error under mismatch (mV) | +-10 | -0.96 to 1.47 | -1.02 to 1.42 | -0.89 to 1.52 | transistors, extracted core |
-| Offset error under mismatch (%FS) | +-2 | -0.13 to 0.08 | -0.14 to 0.08 | -0.13 to 0.07 | transistors, extracted core |
-| Gain error under mismatch (%FS) | +-2 | -0.22 to 0.32 | -0.07 to 0.51 | -0.35 to 0.16 | transistors, extracted core |
-| Loop phase margin with Cint, cell and real loads (deg) | 55 min | 124.3 | 125.9 | 121.7 | transistors, extracted core |
-| Start-up time after a supply ramp (ms) | 10 max | 1.76 | 1.96 | 1.81 | transistors, extracted core |
-| Zero-input error at 70 C (pA) | +-20 (stretch) | -0.51 | -0.07 | -1.02 | transistors, extracted core |
-| Supply power of the whole IP, sequencer included (uW) | 30 max | 19.81 | | | transistors, extracted core and gate netlist |
-| Analog core power during conversion (uW) | | 19.68 | 17.37 | 22.17 | transistors, extracted core (conv5) |
-| INL of the 1,024-cycle code over -9 nA to +9 nA (LSB) | 2 max | | 0.60 | 0.72 | model |
-| Model minus transistors at +5 nA / -5 nA, 256 cycles (counts) | +-2 | 0 / 0 | +1 / 0 | 0 / 0 | model and extracted core |
+| Codes at +5 nA / -5 nA, 256 cycles (ideal 192 / 64) | +-6 counts | 192 / 64 | 191 / 64 | 192 / 64 | macro (conv5) |
+| Codes at +9 nA / -9 nA, 256 cycles (ideal 243.2 / 12.8) | | 243 / 13 | 243 / 13 | 243 / 13 | macro (conv9) |
+| Gain error (%FS) | +-2 | -0.17 | -0.17 | -0.17 | macro (conv9) |
+| Offset error (%FS) | +-2 | 0.00 | 0.00 | 0.00 | macro (conv9) |
+| Input current noise, 0.1 Hz to 100 Hz, source / sink half on WE (pA rms) | 10 (stretch 4) | 0.43 / 0.53 | 0.42 / 0.52 | 0.44 / 0.54 | macro (noise) |
+| Electrode potential error under mismatch (mV) | +-10 | -0.96 to 1.47 | -1.02 to 1.42 | -0.89 to 1.52 | leaves (mismatch, with the meter between the DAC and WE) |
+| Offset error under mismatch (%FS) | +-2 | -0.13 to 0.08 | -0.14 to 0.08 | -0.13 to 0.07 | leaves (mismatch) |
+| Gain error under mismatch (%FS) | +-2 | -0.22 to 0.32 | -0.07 to 0.51 | -0.35 to 0.16 | leaves (mismatch) |
+| Loop phase margin with Cint, cell and real loads (deg) | 55 min | 124.3 | 125.9 | 121.7 | leaves (pm, loop break at the OTA's inverting input) |
+| Start-up time after a supply ramp (ms) | 10 max | 1.76 | 1.96 | 1.81 | leaves (startup, a meter on each DAC half) |
+| Zero-input error at 70 C (pA) | +-20 (stretch) | -0.51 | -0.07 | -1.02 | leaves (zero) |
+| Supply power of the whole IP, sequencer included (uW) | 30 max | 19.81 | | | macro and the sequencer's gate netlist (power) |
+| Analog core power during conversion (uW) | | 19.68 | 17.37 | 22.17 | macro (conv5) |
+| INL of the 1,024-cycle code over -9 nA to +9 nA (LSB) | 2 max | | 0.60 | 0.72 | model, characterised on the leaves and the macro's steering deck |
+| Model minus transistors at +5 nA / -5 nA, 256 cycles (counts) | +-2 | 0 / 0 | +1 / 0 | 0 / 0 | model and macro (conv5) |
 | Sequencer testbench failures (Verilator), outputs unknown after reset (Icarus) | 0, 0 | 0, 0 | | | RTL |
 | Routed sequencer: setup / hold slack, slow and fast corners, 5% derate (ns) | 0 min | 2997.2 / 0.121 | | | flow |
 | Routed sequencer: routing and antenna violations | 0 | 0 | | | flow |
-| Wake-up time after pd falls, +-10 nA (us), run 47a0f25 | 120 max (project) | 53.1 | 45.8 | 53.8 | transistors, extracted core |
-| Analog core current, pd high, clock stopped (nA), run 47a0f25 | 500 max (project) | 270.7 | 269.3 | 318.7 | transistors, extracted core |
-| Whole-IP power, pd high, clock running (uW), run 47a0f25 | 1.5 max (project) | 1.04 | | | transistors, extracted core and gate netlist |
-| First 64-cycle code after power-down at +5 nA, error (counts), run 47a0f25 | +-1 (project) | 0 | | | transistors, extracted core |
-| Free-running density error over 200 decisions at +5 nA, run 47a0f25 | +-0.01 (project) | 0 | | | transistors, extracted core |
+| Wake-up time after pd falls, +-10 nA (us), run 47a0f25 | 120 max (project) | 53.1 | 45.8 | 53.8 | macro (wake) |
+| Analog core current, pd high, clock stopped (nA), run 47a0f25 | 500 max (project) | 270.7 | 269.3 | 318.7 | macro (wake) |
+| Whole-IP power, pd high, clock running (uW), run 47a0f25 | 1.5 max (project) | 1.04 | | | macro and the sequencer's gate netlist (power) |
+| First 64-cycle code after power-down at +5 nA, error (counts), run 47a0f25 | +-1 (project) | 0 | | | macro (modes) |
+| Free-running density error over 200 decisions at +5 nA, run 47a0f25 | +-0.01 (project) | 0 | | | macro (modes) |
 
 Against the run of commit 53f0879, with three blocks drawn and the DAC's cascodes unscaled, the
 gain error at ff_hot went from -0.61 to -0.17 %FS, the offset error at ff_hot from -0.20 to 0.00
@@ -314,6 +323,97 @@ from the switch drives. The figure was 0.055 fC to 0.075 fC before the start-up 
 because an accidental 0.3 fF from the snk drive bus to the vcn bus used to cancel about 0.04 fC. We
 did not redraw that coupling on purpose (doc/failures/dac-cascode-scaling.md). The first drawing of
 the DAC read 0.32 fC to 0.52 fC (the failure note on the DAC's drive coupling has every attempt).
+
+## The analog core as one macro
+
+roustat_core is drawn as one cell by layout/roustat_core.tcl, which places the five drawn blocks as
+they are drawn and the kit's logic cells of the boundary in one short row with the kit's tap cells,
+and wires them with straight metal and no router. Magic writes the macro's GDS and its LEF
+(build/layout/roustat_core.lef, every pin on its metal and the rest as obstructions), and `make
+layout` builds both with the blocks. The configuration signoff/roustat_core.toml signs it off on
+its own extraction, merged as the DAC's is.
+
+Floorplan:
+- The DAC lies along the bottom edge. Above it sit the bias mirror, the OTA turned by 90 degrees,
+  Cint upside down and the comparator turned by 90 degrees above Cint.
+- The kit row (six buf_2, one inv_2 and a tap cell at each end) sits above the DAC's output end, so
+  that SRC and SNK enter the DAC's switch buses there. Every other way into the DAC's channel
+  crosses its bias drops or its pcom, WE and ncom straps.
+- WE runs on one layer from the DAC's WE strap past the OTA's inverting input and Cint's top plate
+  to its pin on the top edge, with VSS shield lines on both sides. VOUT runs the same way from the
+  OTA to Cint and the comparator.
+- VDD and VSS form a ring that every block taps. The ring is open at the top edge, where WE and VOUT
+  leave with their shields.
+
+| Figure | Value | Run |
+|---|---|---|
+| Box | 941.0 x 197.0 um, 185,377 um2 | `signoff run signoff/roustat_core.toml --only drc,lvs,pex,lef` |
+| Five blocks' sum, from their GDS boxes | 146,337 um2 (1.27 times, against 1.3 at most) | same |
+| DRC (the kit's KLayout deck and Magic's full rules) | 0 errors | same |
+| LVS against circuits/roustat_core.spice with the leaves' schematics | match | same |
+| LEF check | pass | same |
+| Devices, flat extraction / merged | 1,115 / 385 (15 / 14 of them MIM units) | `make core-merged` |
+| Extracted wiring capacitance | 9,666 fF | same signoff run |
+| Build: Magic / extraction / the drawn checks | 147 s / 24 s / 128 s of CPU | same |
+
+| Pin | Side | Notes |
+|---|---|---|
+| vdd, vss | ring | vss is drawn in two labelled pieces, one each side of WE, which the level above joins |
+| vref | top | two labelled pieces, one each side of WE, which the level above joins |
+| we, vout | top | each between VSS shield lines |
+| dump, iref | edge | |
+| phi1, rst, src, snk, pd | kit row | each into its kit buffer |
+| comp | kit row | the comparator's decision through its buffer |
+
+![Analog core macro](plots/roustat_core.png)
+
+The plot is drawn by `$PYTHON_EXE scripts/layout_png.py` from build/layout/roustat_core.gds.
+
+### Coupling of the drive nets
+
+`make coupling` reads the flat extraction and writes doc/coupling.md, the capacitance from every
+drive net to WE, VOUT, pcom and ncom. Summed over every drive net it is 0.078 fF to WE, 0.407 fF to
+VOUT, 0.075 fF to pcom and 0.076 fF to ncom. These are the blocks' own couplings: the DAC alone
+gives 0.025 fF from SRC to pcom and Cint alone 0.224 fF from RST to VOUT, so the top-level wiring
+adds at most 0.0003 fF to WE, none to pcom and ncom and about 0.01 fF to VOUT. The pd buffer's line
+runs 0.024 fF from ib_dac behind a VSS line (4.4 fF without it). The two drive lines SRC and SNK
+run side by side into the DAC with 17.6 fF between them, which reaches no quiet net.
+
+### Rows on the macro
+
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| phase_margin, from H = v(we) / v(vref) (deg) | 55 min | 125.11 | 126.93 | 122.47 | `signoff sim signoff/roustat_core.toml pm core_steering` on the merged extraction, before the commit |
+| steering_charge, net charge per DAC transition at WE (fC) | +-0.2 (project) | 0.113 | 0.092 | 0.138 | same |
+
+The pm bench drives the vref pin with an AC source through the reference's 1 kOhm and reads the
+closed-loop response H = v(we) / v(vref), with the DC-only inductor between the vout and we pins.
+The loop gain is T = H / (1 - H), read where |T| = 1. On the leaves the same method reads 1.33 to
+1.46 degrees above their Middlebrook loop break at every corner (doc/pm_methods.md, from `make
+pm-methods`). Above a few MHz |T| read this way rises through 1 again, so only its first fall is
+read.
+
+The steering bench holds WE and DUMP at VREF through meters, leaves the reset open and PHI1 idle,
+and steps SRC and SNK through their kit buffers twice each way. The DAC alone reads 0.095 fC at tt
+(dac_block). Split by direction, the macro's charge at tt is -0.200 fC to the source and 0.426 fC to
+the sink, and the model takes both (see Model and INL).
+
+The planted fault core_src_over_pcom (tests/faults/core_src_over_pcom.patch) redraws the SRC drive
+line across the DAC's pcom strap. It raises the SRC to pcom coupling from 0.025 fF to 0.564 fF, and
+the steering bench on the faulty copy read 0.410 / 0.401 / 0.406 fC at tt / ss_cold / ff_hot, so the
+row fails at all three corners. `signoff run signoff/roustat_core.toml --only faults` passed it.
+
+### Departures from the floorplan's routing rules
+
+The drive topology forced by the DAC's switch end leaves four departures, each drawn on purpose and
+each in doc/failures/core-drive-topology.md and the notes beside it:
+- pd crosses iref once, on metal4 over the metal2 pin line. pd switches only at power-down, not
+  during a conversion.
+- VREF is in two pieces, and so is VSS. The east piece of VREF crosses the RSTB, comparator decision
+  and PHI1 lines once each, at right angles.
+- WE under the OTA and VOUT over it both end on Cint, which closes the OTA's VSS end off from the
+  ring, so one VSS bridge on metal3 crosses under VOUT's drop into Cint.
+- Both rings are open at the top edge.
 
 ## Model and INL
 
@@ -439,10 +539,23 @@ the real bias, DAC and comparator loads, which moved it by less than 0.1 dB at t
 | comparator_block, drawn | decision delay at 1 mV (ns) | 14.9 | 181.0 | 6.1 |
 | comparator_block, drawn | power with its clock and output buffers (uW) | 0.070 | 0.054 | 0.103 |
 
-Mismatch at the block level (fixed seeds, `--samples`): the OTA's VOUT offset in the pm bench has a
-sigma of 0.52 mV (30 samples at each corner), the DAC halves 0.20% (source) and 0.15% (sink) against
-the reference (10 samples at tt), and the comparator's offset 2.5 mV (30 samples at tt) to 3.2 mV
-(10 samples at ss_cold). These were run on the schematics, before the DAC's cascodes were scaled.
+Mismatch at the block level, with fixed seeds on the drawn blocks' extractions at tt, run before
+the macro's commit:
+
+| Block | Figure | Samples | Range | Sigma | Run |
+|---|---|---|---|---|---|
+| OTA | VOUT offset in the loop of the pm bench (mV) | 30 | -1.22 to 1.41 | 0.68 | `signoff sim signoff/ota.toml ota_pm --corner tt --samples 30` |
+| DAC | source half (nA) | 10 | 9.976 to 10.024 | 0.014 (0.14 %) | `signoff sim signoff/dac.toml dac_block --corner tt --samples 10` |
+| DAC | sink half (nA) | 10 | 9.969 to 10.019 | 0.015 (0.15 %) | same |
+| DAC | sink half less source half (nA) | 10 | -0.045 to 0.031 | 0.024 | same |
+| Comparator | trip point against VREF (mV), row mismatch_offset, +-20 | 30 | -11.36 to 5.76, mean -1.11 | 4.06 | `signoff sim signoff/comparator.toml comparator_mismatch --corner tt --samples 30` |
+
+The comparator's mismatch bench bisects the input in 12 fixed steps between 570 mV and 630 mV,
+each step one decision after a priming decision at 0.5 V, and its 30 samples take 3.6 CPU-minutes.
+Its trip point depends on the previous decision by about 1.6 mV at tt with no mismatch (-0.87 mV
+after 0.5 V, -0.11 mV after 0.7 V), so the bench keeps one priming level. The DAC's halves differ by
+up to 0.045 nA under mismatch, against 0.01 nA in the nominal half_difference row, and the offset and
+gain rows under mismatch of the whole converter hold that spread.
 
 Each transition of a DAC half carries 0.19 fC to 0.51 fC, and the two directions cancel in pairs to
 the averages above. Only the transitions that park and unpark the DAC at a frame's ends stay
@@ -570,8 +683,8 @@ half of the share.
 
 - In the five block configurations the other blocks are schematics, which carry no wire estimates
   once their block is drawn. The whole-circuit rows simulate every block's extraction.
-- The mismatch samples of the drawn blocks' own configurations were not run. The comparator's
-  offset under mismatch was run on its schematic only (see Blocks).
+- Of the drawn blocks' own configurations only the comparator has a mismatch row. The OTA's and
+  the DAC's block mismatch was run once outside CI (see Blocks).
 - The modes are checked on transistors at tt alone (the modes bench); the other corners of the
   modes rest on the sequencer bench and the model. The wake bench runs at every corner.
 - The power-down power with the clock running was run at tt only, as the power row is.

@@ -89,19 +89,39 @@ The model's density over 200 decisions at tt lies within one count of the ideal 
 
 ## Parameters
 
-scripts/characterise.tcl writes four short decks that include SIGNOFF_HEADER and
-SIGNOFF_NETLIST, so that the drawn OTA, Cint and DAC are simulated from their extraction, and
-runs them in SIGNOFF_DIR. It fails on a deck that exits non-zero, prints an error, leaves out a
-figure or prints one that is not a number, and on a figure far outside any physical range.
+scripts/characterise.tcl writes five short decks that include SIGNOFF_HEADER and
+SIGNOFF_NETLIST, so that every drawn block is simulated from its extraction, and runs them in
+SIGNOFF_DIR. It fails on a deck that exits non-zero, prints an error, leaves out a figure or prints
+one that is not a number, and on a figure far outside any physical range.
 
 | Deck | Figures | Method |
 |---|---|---|
-| dac | I_SRC, I_SNK, G_SRC, G_SNK, Q_TO_SRC, Q_TO_SNK | DAC with the bias block, WE and DUMP held at VREF. Operating points and a +-10 mV sweep of WE in each state, then a 19 us transient that turns the DAC to the source and back, each charge integrated from 1 us before to 4 us after its edge less the settled currents |
+| dac | I_SRC, I_SNK, G_SRC, G_SNK | DAC with the bias block, WE and DUMP held at VREF. Operating points and a +-10 mV sweep of WE in each state |
+| steering | Q_TO_SRC, Q_TO_SNK | the macro's steering bench (benches/core_steering.sp) on roustat_core, WE and DUMP held at VREF through meters, the reset open and PHI1 idle. Each charge is integrated from 1 us before to 4 us after its edge less the settled currents, averaged over two transitions each way |
 | ota | OTA_OFFSET, OTA_GAIN, OTA_GM, VOUT_MIN, VOUT_MAX | OTA with the bias block and a DC-only feedback path (offset, gain at 1 Hz), and the same with 1 uF on the output (gm at 1 kHz). The output range is bisected with VOUT moved by a source in the feedback path, below |
 | integrator | C_INT, I_LEAK, G_LEAK, Q_RESET | Cint alone at 1 kHz, WE to VOUT. Leakage probes with WE at VREF and VOUT at 0.30 V, VREF and 1.27 V. The reset opening in the loop with the cell's 10 kOhm and 100 pF, VOUT read 30 us later |
 | comparator | CMP_OFFSET | Staircases of 1 mV and then 0.1 mV steps, behind 100 kOhm and 2 pF |
 
-The characterisation takes about a minute of one core at each corner with the extracted DAC.
+The steering deck is the macro's bench file itself, with its title line and its include of the
+core's schematic replaced by the corner's header and netlist. The net charge per transition thus
+carries the charge that the top-level wiring couples into WE, and reaches the inl row.
+
+## Netlists
+
+Read from the netlists that `signoff sim signoff/roustat.toml BENCH --corner tt` wrote for conv5
+and model_params in the working tree of the macro's commit (cells.spice and the written decks of
+each run folder):
+
+| Bench | roustat_core | Leaves |
+|---|---|---|
+| conv5, inl, model_params (the conversion deck and the steering deck) | the macro's merged extraction, roustat_core_merged.spice, with every wire that Magic extracted | none of the leaves' subcircuits is instantiated |
+| inl, model_params, conv5 (the dac, ota, integrator and comparator decks) | not instantiated | OTA, Cint and the comparator as Magic extracted them alone, the DAC and the bias as merged from their own extractions |
+
+The conversion deck that scripts/model.tcl writes leaves out its own include of the core's
+schematic, as signoff does for plain decks, and includes the kit's logic cells for the power-on
+gate of the bench.
+
+The characterisation of model_params took 1.9 CPU-minutes at tt on the macro (`signoff sim signoff/roustat.toml model_params --corner tt`, with the .lib load).
 
 ## Output range
 
