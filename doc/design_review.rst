@@ -409,5 +409,6 @@ design from another folder found X7.
      - major
      - The command benches reference the sequencer as the plain decks do.
      - tests/cosim_path.test, which runs the sequencer under d_cosim from folders named with
-       capitals through the product's deck writer and fails unless SRC and SNK toggle, and conv5
-       met once from /tmp/CapsCheck/Roustat (doc/failures/cosim-path-case.md).
+       capitals through the product's deck writer and fails unless SRC and SNK toggle. conv5 was
+       met from /tmp/CapsCheck/Roustat on the leaves and from /tmp/CapsMacro/Roustat on the
+       macro at commit 0a0db50 (doc/failures/cosim-path-case.md).

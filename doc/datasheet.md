@@ -252,9 +252,14 @@ The same run planted seven faults in copies of the project, and each was caught:
 | CODE cleared where the reset opens | tests/faults/seq_code_cleared_at_open.patch | sequencer testbench |
 | RST_N released through one falling edge instead of two | tests/faults/seq_release_second_edge.patch | sequencer testbench |
 | One top-plate strap of Cint starting a row too high | tests/faults/cint_strap_short.patch | LVS of the cint configuration |
+| The SRC drive line of the macro drawn across the DAC's pcom strap | tests/faults/core_src_over_pcom.patch | steering_charge row of the roustat_core configuration, at every corner |
 
 Each bias fault patches circuits/bias.spice and layout/bias.tcl together, and its build remakes the
-bias GDS and its merged netlist in the copy, because every row simulates the extracted bias. LVS of
+bias GDS and its merged netlist in the copy. The inl row catches its fault through the
+characterisation's DAC deck, which simulates the bias's own merged netlist. The macro is not remade
+for it, because the patched source is a well piece joined to vdd by its label alone, which the
+macro's LVS refuses (doc/failures/bias-fault-macro-build.md). The macro's fault patches
+layout/roustat_core.tcl, and its build remakes the macro and its merged netlist. LVS of
 each faulty copy still matches its own schematic.
 
 ## Drawn blocks

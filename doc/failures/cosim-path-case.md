@@ -30,3 +30,13 @@ The last commit (cca7477) with the fixed writer and its test was copied to /tmp/
 | model_code | 192 | 64 |
 
 The run also printed core_power_uw = 19.619, vout_end_v from 0.542 to 0.614 V, gain_error_pct = -0.7813 and offset_error_pct = -0.1953. Its characterisation gave i_src_na = 9.9986, i_snk_na = 9.9952, q_to_src_fc = -0.174, q_to_snk_fc = 0.364, ota_offset_mv = 0.013, dc_gain_db = 71.96, gm_us = 66.4, cint_pf = 2.098, reset_charge_fc = -1.351 and comparator_offset_mv = -0.25.
+
+## Run on the macro from a checkout with capitals
+Commit 0a0db50, in which the whole-circuit decks simulate the macro's merged extraction and the deck
+writer leaves out the deck's own include of the core's schematic, was cloned to
+/tmp/CapsMacro/Roustat. There `make rtl gds power-netlist` and the three merged netlists were built,
+and `signoff sim signoff/roustat.toml conv5 --corner tt` took 12.4 CPU-minutes. The written deck
+named the sequencer as ./roustat_seq.vvp and included header.spice and cells.spice by name, and its
+log held no co-simulation fault and no redefinition of a subcircuit. function_typ and function were
+met with codes 192 and 64 (ideal 192 and 64), and agreement with model codes 192 and 65 (code
+difference 0 and 1).
