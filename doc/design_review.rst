@@ -257,8 +257,10 @@ whole drawn core and its modes found T1 to T5 before any of it was built.
      - A CPU budget for every bench, a profile of one conversion frame, a power window of ten
        DAC periods, the diode fault moved to the bias configuration, and a clean-clone run
        pinned to two cores.
-     - doc/ci_time.md. The pinned run with the modes (commit 47a0f25) took 93 min 7 s, over the
-       90 minutes, and is recorded there with the power bench's cut that followed it.
+     - doc/ci_time.md. The pinned run with the modes (commit 47a0f25) took 93 min 7 s, that of
+       cca7477 90 min 37 s, and that of 0a0db50 with the macro and the configurations in two
+       streams 82 min 46 s. The last failed one fault's build, and the fixed tree (b58d54d) has
+       not been run pinned to two cores.
    * - T3
      - With 64 cycles and a full-scale input the count reaches 64, whose six bits read 0.
      - major

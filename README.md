@@ -57,17 +57,18 @@ VREF.
 
 ## Results
 
-Every analog block is drawn, and every whole-circuit row below simulates the extracted netlists of
-the OTA, the DAC, Cint, the comparator and the bias mirror, with the kit's logic cells at the
-boundary as schematics. The DAC's and the bias's extractions are merged back to their schematics'
-device counts before simulation (dummies dropped, parallel fingers joined with m and mult). The
-figures come from the clean-clone run of `.ci/run` (`make test`) at commit 47a0f25, pinned to two
-cores. The mismatch rows give the range of 30 fixed-seed samples at each corner. The block rows at
-the bottom are from the same run. doc/datasheet.md names the run of every other figure.
+Every analog block is drawn, and the analog core is drawn as one macro (roustat_core) that places
+them with the kit's logic cells of the boundary. The whole-circuit rows whose decks include
+roustat_core simulate the macro's merged extraction, with its top-level wiring. The rows that need
+a meter between the DAC and WE (mismatch, zero, startup) and the locked phase-margin row simulate the
+five blocks' own extractions with ideal wires between them. The Netlist column of the datasheet's
+results table names the netlist of every row. The figures come from the clean-clone run of
+`.ci/run` (`make test`) at commit 0a0db50, pinned to two cores. The mismatch rows give the range of
+30 fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Code error at +5 nA / -5 nA, 256 cycles (counts) | +-6 | -1 / 0 | 0 / 0 | 0 / 0 | met (function_typ, function) |
+| Code error at +5 nA / -5 nA, 256 cycles (counts) | +-6 | 0 / 0 | 0 / 0 | 0 / +1 | met (function_typ, function) |
 | Codes at +9 nA / -9 nA, 256 cycles (ideal 243.2 / 12.8) | | 243 / 13 | 243 / 13 | 243 / 13 | |
 | Gain error (%FS) | +-2 | -0.17 | -0.17 | -0.17 | met |
 | Offset error (%FS) | +-2 | 0.00 | 0.00 | 0.00 | met |
@@ -75,38 +76,41 @@ the bottom are from the same run. doc/datasheet.md names the run of every other 
 | Electrode potential error under mismatch (mV) | +-10 | -1.22 to 1.41 | -1.28 to 1.37 | -1.16 to 1.47 | met |
 | Offset error under mismatch (%FS) | +-2 | -0.16 to 0.17 | -0.16 to 0.18 | -0.15 to 0.16 | met |
 | Gain error under mismatch (%FS) | +-2 | -0.24 to 0.40 | -0.09 to 0.58 | -0.36 to 0.22 | met |
-| Loop phase margin (deg) | 55 min | 124.1 | 125.9 | 121.6 | met |
+| Loop phase margin, leaves (deg) | 55 min | 124.1 | 125.9 | 121.6 | met |
 | Start-up time after a supply ramp (ms) | 10 max | 1.76 | 1.96 | 1.81 | met |
+| Spread of a DAC half over 20 to 25 ms after the ramp (%) | 0.02 max (project) | 3.4e-7 | 3.3e-7 | 4.5e-7 | met |
 | Zero-input error at 70 C (pA) | +-20 (stretch) | -0.51 | -0.07 | -1.02 | stretch met |
-| Supply power at 1.8 V, sequencer's gate netlist included (uW) | 30 max | 19.79 | | | met |
-| INL of the model, 1,024 cycles, -9 nA to +9 nA (LSB) | 2 max | | 0.60 | 0.72 | met |
-| Model minus extracted transistors at +5 nA / -5 nA, 256 cycles (counts) | +-2 | +1 / 0 | 0 / 0 | 0 / 0 | met (agreement) |
+| Supply power at 1.8 V, sequencer's gate netlist included (uW) | 30 max | 19.82 | | | met |
+| INL of the model, 1,024 cycles, -9 nA to +9 nA (LSB) | 2 max | | 0.60 | 0.73 | met |
+| Model minus extracted transistors at +5 nA / -5 nA, 256 cycles (counts) | +-2 | 0 / +1 | 0 / 0 | 0 / 0 | met (agreement) |
 | Sequencer self-checking bench, failures (Verilator) | 0 | 0 | | | met |
 | Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | | met |
 | Routed sequencer, setup / hold slack over slow and fast corners, 5% derate (ns) | 0 min | 2996.1 / 0.123 | | | met |
-| Wake-up time after pd falls, +-10 nA, WE within 1 mV (us) | 120 max (project) | 53.1 | 45.8 | 53.8 | met |
+| Routed sequencer, routing and antenna violations | 0 | 0 | | | met |
+| Wake-up time after pd falls, +-10 nA, WE within 1 mV (us) | 120 max (project) | 53.1 | 46.1 | 53.9 | met |
 | Analog core current with pd high, clock stopped (nA) | 500 max (project) | 270.7 | 269.3 | 318.7 | met |
 | Whole-IP power with pd high, clock and gate netlist running (uW) | 1.5 max (project) | 1.04 | | | met |
 | First 64-cycle code after power-down at +5 nA, error (counts) | +-1 (project) | 0 | | | met |
-| Ones density of 200 free-running decisions at +5 nA, error | +-0.01 (project) | 0 | | | met |
-| Routed sequencer, routing and antenna violations | 0 | 0 | | | met |
-| OTA drawn: phase margin (deg), ota configuration | 55 min | 124.9 | 126.5 | 122.4 | met, DRC 0, LVS match, 9,435 um2 |
+| Ones density of 200 free-running decisions at +5 nA, error | +-0.01 (project) | -0.005 | | | met |
+| Macro: loop phase margin from the VREF response (deg), roustat_core configuration | 55 min | 125.1 | 126.9 | 122.5 | met, DRC 0, LVS match, LEF pass, 185,377 um2 |
+| Macro: net charge per DAC transition at WE (fC), roustat_core configuration | +-0.2 (project) | 0.109 | 0.089 | 0.134 | met |
+| OTA drawn: phase margin (deg), ota configuration | 55 min | 124.7 | 126.5 | 122.2 | met, DRC 0, LVS match, 9,435 um2 |
 | DAC drawn: gain error of its halves (%FS), dac configuration | +-2 | +0.03 | +0.20 | -0.12 | met, DRC 0, LVS match, 96,426 um2 |
 | DAC drawn: sink half less source half (nA), dac configuration | +-0.01 | -0.0034 | -0.0026 | -0.0038 | met |
-| Cint drawn: swing margin at 1.62 V (mV), cint configuration | 0 min | 188.9 | 202.0 | 172.6 | met, DRC 0, LVS match, 2,349 um2 |
+| Cint drawn: swing margin at 1.62 V (mV), cint configuration | 0 min | 188.7 | 201.8 | 172.2 | met, DRC 0, LVS match, 2,349 um2 |
 | Comparator drawn: trip point against VREF (mV), comparator configuration | +-20 | -0.53 | -0.53 | +0.48 | met, DRC 0, LVS match, 1,468 um2 |
-| Bias drawn: DAC reference against the bench reference (%), bias configuration | +-0.3 | -0.05 | -0.18 | +0.05 | met, DRC 0, LVS match, 36,660 um2 |
-| Planted faults: bias DAC mirror as a diode, bias DAC mirror source on a wrong net, broken Cint strap; four sequencer faults | caught | | | | the three block faults caught; the sequencer faults not caught in the CI run (bench ended with no figure), caught after the fix, see below |
+| Comparator drawn: trip point under mismatch, 30 samples (mV) | +-20 (project) | -11.36 to 5.76 | | | met |
+| Bias drawn: DAC reference against the bench reference (%), bias configuration | +-0.3 | -0.06 | -0.18 | +0.04 | met, DRC 0, LVS match, 36,660 um2 |
+| Planted faults: bias DAC mirror as a diode, broken Cint strap, SRC drawn across the DAC's pcom strap, four sequencer faults | caught | | | | caught |
+| Planted fault: bias DAC mirror source on a wrong net | caught | | | | its build failed in that run as an inl fault; moved to the bias configuration since, where its dac_reference row caught it (-52.7 %, `signoff run signoff/bias.toml --only faults`) |
 
-That run passed every row of roustat and read SIGNOFF PASS for ota, cint, dac, comparator and
-bias, but SIGNOFF FAIL for roustat: the four sequencer faults were not caught, because the reset
-test ended the sequencer bench with $fatal and the row got no value
-(doc/failures/seq-reset-test-fatal.md). The reset test now counts its state errors into the
-bench's failures; `signoff run signoff/roustat.toml --only faults` then printed failures of 10 to
-22,523 on the four faulty copies. That run was stopped before its clean copy's rows ended, so no
-clean-clone run of the fixed tree has been made yet. The same CI run took 93 min 7 s pinned to two
-cores, over the 90 minutes we hold it to; the power bench has since dropped from 28 to 15
-CPU-minutes (doc/ci_time.md). Only `SIGNOFF PASS` is signed off.
+That run met every row of every configuration and read SIGNOFF PASS for ota, cint, dac, comparator,
+bias and roustat_core in 82 min 46 s on two cores. It read SIGNOFF FAIL for roustat, because the
+build of one fault also remade the macro, whose extraction stopped on LVS
+(doc/failures/bias-fault-macro-build.md). A clean-clone run of the next commit on all eight cores
+(30 min 38 s) met every row again and read SIGNOFF PASS on the six other configurations, and that
+fault gave no value there either, so it now stands in the bias configuration, which catches it. The
+tree as it is now has not had a clean-clone run, pinned or not. Only `SIGNOFF PASS` is signed off.
 
 ## Set-up and use
 
@@ -130,8 +134,8 @@ Other targets, with their run times on this 8-core machine:
 | `make seq`, `make flow` | the sequencer's Verilator testbench with the Icarus reset test, and its OpenROAD flow | 16 s, 136 s |
 | `make gds`, `make core`, `make dac-merged`, `make bias-merged`, `make core-merged`, `make power-netlist` | the five layouts, the macro's GDS and LEF (147 s of Magic), the merged DAC, bias and macro netlists, the sequencer's gate netlist as kit subcircuits | seconds each, except the macro |
 
-`make test` took 93 min 7 s (171 CPU-minutes) at commit 47a0f25, with the modes' benches, in a clean clone pinned to two cores (doc/ci_time.md, with every
-bench's CPU minutes). `make typ` simulates one frame on the macro's merged extraction and took 6.5 CPU-minutes
+`make test` took 82 min 46 s (155 CPU-minutes) at commit 0a0db50, with the macro, in a clean clone pinned to two cores (doc/ci_time.md, with every
+bench's run time). `make typ` simulates one frame on the macro's merged extraction and took 6.5 CPU-minutes
 (387 s, `signoff sim` of typ at tt with the macro listed, beside other runs). CI runs `.ci/run`, which installs the Debian packages it uses (make, tcl), checks
 the tools of the image and then calls `make test`.
 
@@ -177,7 +181,7 @@ zero-current state that its cascode bias has after a supply ramp. The real-numbe
 characterised from the same netlists at each corner, and `make frame1024` holds it to 1,024-cycle
 frames of the transistors at ff_hot. Four faults are planted, and each is caught: the bias mirror's
 DAC reference drawn as a diode (the bias configuration's dac_reference row), its source on a wrong
-net (the model's INL row), a sequencer frame one DAC period too long (the sequencer's testbench)
+net (the same row, judged on the bias alone), a sequencer frame one DAC period too long (the sequencer's testbench)
 and a broken top-plate strap in the Cint layout (LVS). Three more sequencer faults (osr not loaded
 in reset, CODE cleared where the reset opens, RST_N released through one edge) are caught by the
 sequencer's testbench. The crossings were run on the fully extracted core. The three modes

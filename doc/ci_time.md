@@ -4,6 +4,51 @@ CI runs `.ci/run` on machines of 2 cores as well as 8, with a limit of 120 minut
 run within 90 minutes on 2 cores, and the drawn core within 80, so that the modes' benches (about 10
 CPU-minutes) still fit. Every figure below names the run that made it.
 
+## Clean-clone run with the macro
+Commit 0a0db50 (the analog core as one macro, the configurations in two streams), in a clean clone
+under /tmp/ci14 with a copy of the shared documents beside it, an empty HOME and CI=true, pinned with
+`taskset -c 0,1` and timed with `/usr/bin/time -v`:
+
+| Figure | Value |
+|---|---|
+| Wall time of `.ci/run` | 82 min 46 s |
+| User CPU time | 9,281 s (154.7 CPU-minutes), 189 % of one core |
+| Largest resident set | 2.40 GB |
+| Verdicts | SIGNOFF PASS on ota, cint, dac, comparator, bias and roustat_core; SIGNOFF FAIL on roustat: all 26 rows met and four faults caught, but the build of bias_dac_mirror_source failed (doc/failures/bias-fault-macro-build.md) |
+
+The failed build stopped about a minute into the macro's remake, where the fault's own run would
+have followed. Commit b58d54d builds the bias alone for that fault again, as at cca7477, where the
+fault's run took 3.8 CPU-minutes with the other core idle, so we expect the fixed tree at about 85
+minutes. That has not been run pinned to two cores. A clean-clone run of b58d54d on all eight cores,
+unpinned, took 30 min 38 s and 9,300 s of user CPU. It met every row and read SIGNOFF PASS on the six
+other configurations, but roustat failed again: the fault's inl runs gave no value, because the
+copy's macro extraction no longer matched the patched schematic. The fault then moved to the bias
+configuration, which caught it in 17 s (`signoff run signoff/bias.toml --only faults`). Without that
+fault the converter's faults group is the four short sequencer runs, so the pinned run of 0a0db50,
+82 min 46 s, is the nearest measure of the tree as it is now, which has not been run whole.
+
+Run times from the first to the last file of each run folder, the copied sequencer excluded. With the
+two streams three jobs share the two cores for the first half of the run, so these are wall minutes
+of the runs, not CPU minutes, and their sum (211.8) exceeds the CPU time:
+
+| Configuration | Bench | Runs | Longest run (min) | Sum (min) |
+|---|---|---|---|---|
+| roustat | conv5 | 3 | 17.5 | 48.6 |
+| roustat | conv9 | 3 | 19.2 | 44.2 |
+| roustat | power | 1 | 18.6 | 18.6 |
+| cint | integrator_swing | 3 | 6.4 | 16.0 |
+| comparator | comparator_mismatch | 30 | 2.2 | 15.2 |
+| roustat | mismatch | 90 | 0.5 | 14.3 |
+| dac | dac_block | 3 | 5.4 | 11.9 |
+| comparator | comparator_block | 3 | 3.0 | 7.4 |
+| roustat | modes | 1 | 6.6 | 6.6 |
+| roustat_core | fault core_src_over_pcom | 1 | 4.2 | 4.2 |
+| roustat_core | core_steering | 3 | 1.2 | 3.4 |
+| roustat_core | pm | 3 | 2.5 | 3.0 |
+
+The six other configurations ended before the converter's spec rows did, so the power bench and the
+faults of roustat again ran with one core idle at the end.
+
 ## The analog core as one macro
 
 The whole-circuit decks that include roustat_core now simulate the macro's merged extraction (385
@@ -44,7 +89,6 @@ commit:
 | Macro's fault: remade macro and merged netlist, then steering at three corners | 5.6 (338 s wall with -j 2) |
 | Comparator's mismatch row, 30 samples at tt | 3.6 |
 | Startup bench at tt with its operating point | 1.4 |
-| The bias fault's build now remakes the macro as well | about 2.8 more |
 
 `make test` runs the whole converter's configuration beside the other six, which follow one another
 on one job, so that their serial checks and the macro's fault fill the cores that the converter's

@@ -168,50 +168,55 @@ the start-up time, 2 ms at most, which is a fifth of one 1,024-cycle frame.
 
 ## Results
 
-The figures of the rows added with the modes (power-down, wake-up, the modes bench and the power
-row measured again) come from the clean-clone run of `.ci/run` at commit 47a0f25, pinned to two
-cores, which passed every row and failed only on the sequencer faults (see README). That run gave
--1 / 0 at +5 / -5 nA at tt (code 191 at +5 nA, agreement +1), and 0.60 and 0.72 LSB of INL. The
-other figures below come from the clean-clone run at commit f2e8b37, pinned to two cores. The run of commit 884fdb0, whose circuits are the same,
-printed the same figures, to the digits given here, for every row of roustat, ota, dac, comparator
-and bias. The whole-circuit
-rows simulate all five extracted blocks. The inl and agreement rows take the model, which is
+The figures below come from the clean-clone run of `.ci/run` at commit 0a0db50, pinned to two cores,
+which met every row of every configuration (see README for its verdicts). In the Netlist column,
+macro is the merged extraction of roustat_core with its top-level wiring, and leaves are the five
+blocks' own extractions (the DAC and the bias merged) with ideal wires between them, for the decks
+that need a meter between the DAC and WE or the loop break at the OTA's inverting input. The
+roustat configuration's table marks most rows "on the schematic" because its locked rows name no
+cell, while the cells.spice of each whole-circuit run holds the macro's extraction alone (read in
+the conv9 run folders of that run). The inl and agreement rows take the model, which is
 characterised at each corner from the same netlists. The mismatch rows give the range of 30
 fixed-seed samples at each corner. The noise is an estimate from .noise with the DAC held in each
 state, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Codes at +5 nA / -5 nA, 256 cycles (ideal 192 / 64) | +-6 counts | 192 / 64 | 191 / 64 | 192 / 64 | macro (conv5) |
+| Codes at +5 nA / -5 nA, 256 cycles (ideal 192 / 64) | +-6 counts | 192 / 64 | 192 / 64 | 192 / 65 | macro (conv5) |
 | Codes at +9 nA / -9 nA, 256 cycles (ideal 243.2 / 12.8) | | 243 / 13 | 243 / 13 | 243 / 13 | macro (conv9) |
 | Gain error (%FS) | +-2 | -0.17 | -0.17 | -0.17 | macro (conv9) |
 | Offset error (%FS) | +-2 | 0.00 | 0.00 | 0.00 | macro (conv9) |
 | Input current noise, 0.1 Hz to 100 Hz, source / sink half on WE (pA rms) | 10 (stretch 4) | 0.43 / 0.53 | 0.42 / 0.52 | 0.44 / 0.54 | macro (noise) |
-| Electrode potential error under mismatch (mV) | +-10 | -0.96 to 1.47 | -1.02 to 1.42 | -0.89 to 1.52 | leaves (mismatch, with the meter between the DAC and WE) |
-| Offset error under mismatch (%FS) | +-2 | -0.13 to 0.08 | -0.14 to 0.08 | -0.13 to 0.07 | leaves (mismatch) |
-| Gain error under mismatch (%FS) | +-2 | -0.22 to 0.32 | -0.07 to 0.51 | -0.35 to 0.16 | leaves (mismatch) |
-| Loop phase margin with Cint, cell and real loads (deg) | 55 min | 124.3 | 125.9 | 121.7 | leaves (pm, loop break at the OTA's inverting input) |
+| Electrode potential error under mismatch (mV) | +-10 | -1.22 to 1.41 | -1.28 to 1.37 | -1.16 to 1.47 | leaves (mismatch, with the meter between the DAC and WE) |
+| Offset error under mismatch (%FS) | +-2 | -0.16 to 0.17 | -0.16 to 0.18 | -0.15 to 0.16 | leaves (mismatch) |
+| Gain error under mismatch (%FS) | +-2 | -0.24 to 0.40 | -0.09 to 0.58 | -0.36 to 0.22 | leaves (mismatch) |
+| Loop phase margin with Cint, cell and real loads (deg) | 55 min | 124.1 | 125.9 | 121.6 | leaves (pm, loop break at the OTA's inverting input) |
 | Start-up time after a supply ramp (ms) | 10 max | 1.76 | 1.96 | 1.81 | leaves (startup, a meter on each DAC half) |
 | Zero-input error at 70 C (pA) | +-20 (stretch) | -0.51 | -0.07 | -1.02 | leaves (zero) |
-| Supply power of the whole IP, sequencer included (uW) | 30 max | 19.81 | | | macro and the sequencer's gate netlist (power) |
-| Analog core power during conversion (uW) | | 19.68 | 17.37 | 22.17 | macro (conv5) |
-| INL of the 1,024-cycle code over -9 nA to +9 nA (LSB) | 2 max | | 0.60 | 0.72 | model, characterised on the leaves and the macro's steering deck |
-| Model minus transistors at +5 nA / -5 nA, 256 cycles (counts) | +-2 | 0 / 0 | +1 / 0 | 0 / 0 | model and macro (conv5) |
+| Supply power of the whole IP, sequencer included (uW) | 30 max | 19.82 | | | macro and the sequencer's gate netlist (power) |
+| Analog core power during conversion (uW) | | 19.64 | 17.36 | 22.07 | macro (conv5) |
+| INL of the 1,024-cycle code over -9 nA to +9 nA (LSB) | 2 max | | 0.60 | 0.73 | model, characterised on the leaves and the macro's steering deck |
+| Model minus transistors at +5 nA / -5 nA, 256 cycles (counts) | +-2 | 0 / +1 | 0 / 0 | 0 / 0 | model and macro (conv5) |
 | Sequencer testbench failures (Verilator), outputs unknown after reset (Icarus) | 0, 0 | 0, 0 | | | RTL |
-| Routed sequencer: setup / hold slack, slow and fast corners, 5% derate (ns) | 0 min | 2997.2 / 0.121 | | | flow |
+| Routed sequencer: setup / hold slack, slow and fast corners, 5% derate (ns) | 0 min | 2996.1 / 0.123 | | | flow |
 | Routed sequencer: routing and antenna violations | 0 | 0 | | | flow |
-| Wake-up time after pd falls, +-10 nA (us), run 47a0f25 | 120 max (project) | 53.1 | 45.8 | 53.8 | macro (wake) |
-| Analog core current, pd high, clock stopped (nA), run 47a0f25 | 500 max (project) | 270.7 | 269.3 | 318.7 | macro (wake) |
-| Whole-IP power, pd high, clock running (uW), run 47a0f25 | 1.5 max (project) | 1.04 | | | macro and the sequencer's gate netlist (power) |
-| First 64-cycle code after power-down at +5 nA, error (counts), run 47a0f25 | +-1 (project) | 0 | | | macro (modes) |
-| Free-running density error over 200 decisions at +5 nA, run 47a0f25 | +-0.01 (project) | 0 | | | macro (modes) |
+| Wake-up time after pd falls, +-10 nA (us) | 120 max (project) | 53.1 | 46.1 | 53.9 | macro (wake) |
+| Analog core current, pd high, clock stopped (nA) | 500 max (project) | 270.7 | 269.3 | 318.7 | macro (wake) |
+| Whole-IP power, pd high, clock running (uW) | 1.5 max (project) | 1.04 | | | macro and the sequencer's gate netlist (power) |
+| First 64-cycle code after power-down at +5 nA, error (counts) | +-1 (project) | 0 | | | macro (modes) |
+| Free-running density error over 200 decisions at +5 nA | +-0.01 (project) | -0.005 | | | macro (modes) |
+| Spread of either DAC half over 20 to 25 ms after the ramp (%) | 0.02 max (project) | 3.4e-7 | 3.3e-7 | 4.5e-7 | leaves (startup) |
+| Macro: loop phase margin from the VREF response (deg) | 55 min | 125.1 | 126.9 | 122.5 | macro (pm of roustat_core) |
+| Macro: net charge per DAC transition at WE (fC) | +-0.2 (project) | 0.109 | 0.089 | 0.134 | macro (core_steering) |
+| Comparator: trip point under mismatch, 30 samples (mV) | +-20 (project) | -11.36 to 5.76 | | | the comparator's extraction (comparator_mismatch) |
 
 Against the run of commit 53f0879, with three blocks drawn and the DAC's cascodes unscaled, the
 gain error at ff_hot went from -0.61 to -0.17 %FS, the offset error at ff_hot from -0.20 to 0.00
 %FS and the zero-input error at ff_hot from -16.8 to -1.0 pA, because the sink half no longer runs
 0.3 % strong. The ideal codes at +-5 nA are whole numbers, so a small error can move a code by one
-either way. At +5 nA and ss_cold the transistors read 191, with VOUT 60 mV below VREF at the frame's
-last rising edge (0.6 count of residue), and the model 192.
+either way. On the leaves at +5 nA and ss_cold the transistors read 191 (VOUT 60 mV below VREF at
+the frame's last rising edge, 0.6 count of residue) and the model 192. On the macro the transistors
+read 192 there, and 65 at -5 nA and ff_hot, where the model reads 65 as well.
 
 The power bench runs the whole IP at tt and 1.8 V with the flow's synthesized netlist of the
 sequencer (274 kit cells, 59 of them flip-flops) on transistors in place of d_cosim, driven by the
@@ -241,12 +246,12 @@ and open 2 ns into the run now start it empty at about 15 CPU-minutes with the s
 (doc/failures/power-bench-wake-hold.md). The figures are from the power row of the CI run at
 47a0f25, and the switches' run is `signoff sim signoff/roustat.toml power --corner tt` after it.
 
-The same run planted seven faults in copies of the project, and each was caught:
+The clean-clone runs planted eight faults in copies of the project. In the run of 0a0db50 seven were caught and the build of bias_dac_mirror_source failed. That fault now stands in the bias configuration, where `signoff run signoff/bias.toml --only faults` caught it (doc/failures/bias-fault-macro-build.md):
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | The bias mirror's DAC reference drawn as a second diode, in the schematic and the layout | tests/faults/bias_dac_mirror_diode.patch | dac_reference row of the bias configuration, at every corner |
-| The source of the bias mirror's DAC reference on a wrong net, in the schematic and the layout | tests/faults/bias_dac_mirror_source.patch | inl row (the model's DAC halves fall and its code saturates inside +-9 nA) |
+| The source of the bias mirror's DAC reference on a wrong net, in the schematic and the layout | tests/faults/bias_dac_mirror_source.patch | dac_reference row of the bias configuration, at every corner (-52.7 %) |
 | One DAC period too many in every frame | tests/faults/seq_extra_dac_period.patch | sequencer testbench |
 | osr not loaded while the sequencer is held in reset | tests/faults/seq_osr_not_loaded.patch | sequencer testbench |
 | CODE cleared where the reset opens | tests/faults/seq_code_cleared_at_open.patch | sequencer testbench |
@@ -255,10 +260,9 @@ The same run planted seven faults in copies of the project, and each was caught:
 | The SRC drive line of the macro drawn across the DAC's pcom strap | tests/faults/core_src_over_pcom.patch | steering_charge row of the roustat_core configuration, at every corner |
 
 Each bias fault patches circuits/bias.spice and layout/bias.tcl together, and its build remakes the
-bias GDS and its merged netlist in the copy. The inl row catches its fault through the
-characterisation's DAC deck, which simulates the bias's own merged netlist. The macro is not remade
-for it, because the patched source is a well piece joined to vdd by its label alone, which the
-macro's LVS refuses (doc/failures/bias-fault-macro-build.md). The macro's fault patches
+bias GDS and its merged netlist in the copy, and both are judged in the bias configuration. Inside
+the macro the patched source is a well piece joined to vdd by its label alone, which the macro's LVS
+refuses (doc/failures/bias-fault-macro-build.md). The macro's fault patches
 layout/roustat_core.tcl, and its build remakes the macro and its merged netlist. LVS of
 each faulty copy still matches its own schematic.
 
@@ -268,25 +272,24 @@ Every analog block is drawn. Each is one Magic Tcl script in layout/ on the kit'
 generators, wired with straight metal and no router, built by `make gds`, and has a configuration of
 its own with its row judged on its extracted netlist, with the other blocks as schematics. The
 schematics of drawn blocks carry no wire estimates, which the extraction replaces, so in these
-configurations the other blocks are simulated without wiring. Every whole-circuit row of the
-roustat configuration simulates all five extractions. The DAC's and the bias's extractions are
-merged before simulation (dummies dropped, parallel fingers joined with m and mult), and LVS
-matches the merged netlists against the schematics device for device. Figures are from the CI run
-at commit f2e8b37 that the results name.
+configurations the other blocks are simulated without wiring. The whole-circuit rows of the
+roustat configuration simulate the macro or the five extractions, as the results table names. The
+DAC's and the bias's extractions are merged before simulation (dummies dropped, parallel fingers
+joined with m and mult), and LVS matches the merged netlists against the schematics device for
+device. Figures are from the CI run at commit 0a0db50 that the results name.
 
 | Block | Layout script | Area (um2) | DRC errors | LVS | Row of its configuration | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| OTA | layout/ota.tcl | 9,435 | 0 | match | phase margin (deg), 55 min | 124.9 | 126.5 | 122.4 |
+| OTA | layout/ota.tcl | 9,435 | 0 | match | phase margin (deg), 55 min | 124.7 | 126.5 | 122.2 |
 | DAC | layout/dac.tcl | 96,426 | 0 | match, merged | gain error of its halves (%FS), +-2 | +0.03 | +0.20 | -0.12 |
 | DAC | | | | | sink half less source half (nA), +-0.01 | -0.0034 | -0.0026 | -0.0038 |
-| Cint | layout/cint.tcl | 2,349 | 0 | match | swing margin at 1.62 V (mV), 0 min | 188.9 | 202.0 | 172.6 |
+| Cint | layout/cint.tcl | 2,349 | 0 | match | swing margin at 1.62 V (mV), 0 min | 188.7 | 201.8 | 172.2 |
 | Comparator | layout/comparator.tcl | 1,468 | 0 | match | trip point against VREF (mV), +-20 | -0.53 | -0.53 | +0.48 |
-| Bias mirror | layout/bias.tcl | 36,660 | 0 | match, merged | DAC reference against the bench reference (%), +-0.3 | -0.05 | -0.18 | +0.05 |
+| Bias mirror | layout/bias.tcl | 36,660 | 0 | match, merged | DAC reference against the bench reference (%), +-0.3 | -0.06 | -0.18 | +0.04 |
 
-Each configuration read SIGNOFF PASS in that run. The roustat configuration's values.csv marks its
-rows' netlist as schematic, because roustat_core itself is not drawn; the cells.spice of every
-whole-circuit run holds the OTA, Cint and the comparator as Magic extracted them and the DAC and
-the bias as merged from their extractions.
+Each of these configurations read SIGNOFF PASS in that run. The cells.spice of every run on the
+leaves holds the OTA, Cint and the comparator as Magic extracted them and the DAC and the bias as
+merged from their extractions.
 
 - The OTA's input pair is two rows of lvt fingers in one n-well tied to the tail, with its 16 units
   in ABBA order and dummy fingers at both ends. The bias and sink banks place the foldp and foldn
@@ -352,7 +355,7 @@ Floorplan:
 
 | Figure | Value | Run |
 |---|---|---|
-| Box | 941.0 x 197.0 um, 185,377 um2 | `signoff run signoff/roustat_core.toml --only drc,lvs,pex,lef` |
+| Box | 941.0 x 197.0 um, 185,377 um2 | `signoff run signoff/roustat_core.toml --only drc,lvs,pex,lef`, and the CI run of 0a0db50 |
 | Five blocks' sum, from their GDS boxes | 146,337 um2 (1.27 times, against 1.3 at most) | same |
 | DRC (the kit's KLayout deck and Magic's full rules) | 0 errors | same |
 | LVS against circuits/roustat_core.spice with the leaves' schematics | match | same |
@@ -388,8 +391,8 @@ run side by side into the DAC with 17.6 fF between them, which reaches no quiet 
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| phase_margin, from H = v(we) / v(vref) (deg) | 55 min | 125.11 | 126.93 | 122.47 | `signoff sim signoff/roustat_core.toml pm core_steering` on the merged extraction, before the commit |
-| steering_charge, net charge per DAC transition at WE (fC) | +-0.2 (project) | 0.113 | 0.092 | 0.138 | same |
+| phase_margin, from H = v(we) / v(vref) (deg) | 55 min | 125.11 | 126.93 | 122.47 | CI run of 0a0db50 |
+| steering_charge, net charge per DAC transition at WE (fC) | +-0.2 (project) | 0.109 | 0.089 | 0.134 | same |
 
 The pm bench drives the vref pin with an AC source through the reference's 1 kOhm and reads the
 closed-loop response H = v(we) / v(vref), with the DC-only inductor between the vout and we pins.
@@ -400,13 +403,14 @@ read.
 
 The steering bench holds WE and DUMP at VREF through meters, leaves the reset open and PHI1 idle,
 and steps SRC and SNK through their kit buffers twice each way. The DAC alone reads 0.095 fC at tt
-(dac_block). Split by direction, the macro's charge at tt is -0.200 fC to the source and 0.426 fC to
-the sink, and the model takes both (see Model and INL).
+(dac_block). Split by direction, the macro's charge at tt is -0.202 fC to the source and 0.420 fC to
+the sink (model_params at tt before the commit), and the model takes both (see Model and INL). A
+run of the same bench before the commit, on the macro then drawn, read 0.113 / 0.092 / 0.138 fC.
 
 The planted fault core_src_over_pcom (tests/faults/core_src_over_pcom.patch) redraws the SRC drive
 line across the DAC's pcom strap. It raises the SRC to pcom coupling from 0.025 fF to 0.564 fF, and
-the steering bench on the faulty copy read 0.410 / 0.401 / 0.406 fC at tt / ss_cold / ff_hot, so the
-row fails at all three corners. `signoff run signoff/roustat_core.toml --only faults` passed it.
+the steering bench on the faulty copy read 0.410 / 0.401 / 0.406 fC at tt / ss_cold / ff_hot in the
+CI run of 0a0db50, so the row fails at all three corners and the faults check passed.
 
 ### Departures from the floorplan's routing rules
 
@@ -686,6 +690,10 @@ half of the share.
 
 ## Not measured yet
 
+- The macro departs from its floorplan's routing rules in four places, each drawn on purpose (see
+  The analog core as one macro). pd crosses iref once, and a VSS bridge crosses under VOUT.
+- The tree after b58d54d has had no clean-clone run. b58d54d had one on eight cores, not pinned to two.
+- scripts/coupling.tcl has no test of its own.
 - In the five block configurations the other blocks are schematics, which carry no wire estimates
   once their block is drawn. The whole-circuit rows simulate every block's extraction.
 - Of the drawn blocks' own configurations only the comparator has a mismatch row. The OTA's and

@@ -212,9 +212,9 @@ Both targets pass SIM_FLAGS to every `signoff sim`. Until the bias block is draw
 the whole-circuit decks and the characterisation run on the schematics with
 `SIM_FLAGS=--schematic`, and doc/sweep.md names the netlist it was made from.
 
-The planted fault tests/faults/bias_dac_mirror_source.patch puts the source of the bias
-block's DAC reference mirror on the wrong net. It lowers both DAC halves, the code saturates
-inside +-9 nA and the inl row must fail at both of its corners.
+The planted fault tests/faults/bias_dac_mirror_source.patch was the inl row's until the macro. It is
+judged in the bias configuration now, because inside the macro its patched well piece is open
+(doc/failures/bias-fault-macro-build.md).
 
 The testbench (model/conv_tb.sv) converts a list of currents in 16 lanes side by side, one
 frame after another in each lane, and changes a lane's current 2 us after its reset closes, as

@@ -14,7 +14,10 @@ LVS matches its patched schematic. Inside the macro nothing wires that piece to 
 macro's extraction finds an open net that its schematic does not have.
 
 ## Fix
-The fault's build remakes the bias's GDS and merged netlist alone, as before the macro. The inl row
-catches the fault through the characterisation's DAC deck, which simulates the bias's own merged
-netlist, so the fault still reaches the row that must fail. The conversions on the macro do not see
-it.
+Building the bias alone did not help. In the clean-clone run of b58d54d on eight cores the fault's
+inl runs gave no value, because the characterisation's steering deck includes roustat_core, and
+signoff found the copy's macro extraction no longer an extraction of the patched schematic. The
+fault therefore moved to the bias configuration, where it is judged on the bias alone, as the
+diode fault is. There its dac_reference row read -52.7 % against +-0.3 % at all three corners
+(`signoff run signoff/bias.toml --only faults`, 17 s). The inl row no longer carries a planted
+fault.
