@@ -5,6 +5,7 @@
 # SIGNOFF_DIR, as roustat_params.svh and roustat_params_no_charge.svh.
 
 namespace eval characterise {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable vref 0.6
     variable leak_low_v 0.30
     variable leak_high_v 1.27
@@ -173,7 +174,8 @@ echo "g_snk_ps = $&g_snk_ps"
 # charge that the top-level wiring couples into WE reaches the model. Its title line and
 # its include of the core's schematic give way to the corner's header and netlist.
 proc characterise::steering_deck {} {
-    set path [file join [file dirname [file dirname [file normalize [info script]]]] benches core_steering.sp]
+    variable root
+    set path [file join $root benches core_steering.sp]
     set handle [open $path r]
     set lines [lrange [split [read $handle] "\n"] 1 end]
     close $handle
